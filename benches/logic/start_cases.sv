@@ -1,0 +1,103 @@
+// START and reset cases of readout_ctrl, self-checking, with a stand-in comparator.
+`timescale 1ns / 1ps
+
+module start_cases;
+
+    localparam int MEASUREMENT_CYCLES = 46;
+
+    logic        clk = 1'b0;
+    logic        rst_n = 1'b0;
+    logic        start = 1'b0;
+    logic [4:0]  code = 5'd16;
+    logic        comp = 1'b0;
+    logic        ready = 1'b0;
+    logic        en, phase, sel, track, conv, done, busy;
+    logic [9:0]  dac;
+    logic [4:0]  code_q;
+    logic [10:0] ds, dr;
+
+    int failures = 0;
+    int enables = 0;
+    int dones = 0;
+
+    readout_ctrl dut (.*);
+
+    always #500 clk = ~clk;
+
+    // STAND-IN COMPARATOR
+    // Decides a fixed input of 700 LSB: a ready pulse every 40 ns while a
+    // conversion runs.
+    always begin
+        @(posedge conv);
+        while (conv) begin
+            #20 comp = (dac <= 10'd700);
+            #1 ready = 1'b1;
+            #19 ready = 1'b0;
+        end
+    end
+
+    always @(posedge en) enables++;
+    always @(posedge done) dones++;
+
+    task automatic check(input bit condition, input string what);
+        if (!condition) begin
+            failures++;
+            $display("FAIL at %0t ns: %s", $time, what);
+        end
+    endtask
+
+    task automatic cycles(input int count);
+        repeat (count) @(posedge clk);
+    endtask
+
+    initial begin
+        // RESET
+        cycles(3);
+        check(!en && !busy && !done && !phase, "outputs idle in reset");
+        #200 rst_n = 1'b1;
+
+        // START HELD HIGH ACROSS DONE
+        cycles(2);
+        #100 start = 1'b1;
+        cycles(3 * MEASUREMENT_CYCLES);
+        check(enables == 1, $sformatf("START held high gave %0d measurements", enables));
+        check(dones == 1 && done, "DONE holds after one measurement");
+        check(dut.code_sa == 10'd700 && dut.code_rb == 10'd700, "SAR code of a fixed input");
+        check(ds == 11'd0 && dr == 11'd0, $sformatf("DS %0d and DR %0d of a fixed input", ds, dr));
+        #100 start = 1'b0;
+        cycles(2);
+
+        // START PULSE WHILE BUSY
+        #100 start = 1'b1;
+        cycles(2);
+        #100 start = 1'b0;
+        cycles(10);
+        check(busy && !done, "second measurement running, DONE cleared");
+        #100 start = 1'b1;
+        cycles(1);
+        #100 start = 1'b0;
+        cycles(MEASUREMENT_CYCLES - 10);
+        check(!busy && done, "pulse while BUSY neither restarted nor stretched the measurement");
+        check(enables == 2, $sformatf("%0d measurements after a pulse while BUSY", enables));
+        cycles(MEASUREMENT_CYCLES);
+        check(enables == 2 && done, "no measurement from a pulse while BUSY");
+
+        // RESET WHILE BUSY
+        #100 start = 1'b1;
+        cycles(2);
+        #100 start = 1'b0;
+        cycles(30);
+        check(busy && en && phase, "reset case reaches phase B");
+        #100 rst_n = 1'b0;
+        #10 check(!en && !busy && !done && !phase, "RST_N low stops at once");
+        cycles(3);
+        #200 rst_n = 1'b1;
+        cycles(2 * MEASUREMENT_CYCLES);
+        check(!en && !busy && !done, "idle and no DONE after reset while BUSY");
+        check(enables == 3 && dones == 2, $sformatf("%0d enables and %0d DONE pulses", enables, dones));
+
+        $display("start_case_failures = %0d", failures);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,112 @@
+* READINGS OF ONE MEASUREMENT
+.control
+set num_threads=1
+save v(done) v(xdut.en) v(xdut.ready) v(xdut.xadc.top_p) v(xdut.xadc.top_n) i(vdd) i(vrefp) i(vrefn)
++ v(ssp) v(ssn) v(srp) v(srn) v(ds0) v(dr0) v(ds1) v(dr1) v(ds2) v(dr2) v(ds3) v(dr3) v(ds4) v(dr4) v(ds5) v(dr5) v(ds6) v(dr6) v(ds7) v(dr7) v(ds8) v(dr8) v(ds9) v(dr9) v(ds10) v(dr10)
+tran 100n 56u uic
+
+* OUTPUT WORDS
+meas tran t_enable when v(xdut.en)=0.6 rise=1
+meas tran t_done when v(done)=0.6 rise=1
+let t_read = t_done + 1u
+meas tran ds0_v find v(ds0) at=$&t_read
+meas tran ds1_v find v(ds1) at=$&t_read
+meas tran ds2_v find v(ds2) at=$&t_read
+meas tran ds3_v find v(ds3) at=$&t_read
+meas tran ds4_v find v(ds4) at=$&t_read
+meas tran ds5_v find v(ds5) at=$&t_read
+meas tran ds6_v find v(ds6) at=$&t_read
+meas tran ds7_v find v(ds7) at=$&t_read
+meas tran ds8_v find v(ds8) at=$&t_read
+meas tran ds9_v find v(ds9) at=$&t_read
+meas tran ds10_v find v(ds10) at=$&t_read
+meas tran dr0_v find v(dr0) at=$&t_read
+meas tran dr1_v find v(dr1) at=$&t_read
+meas tran dr2_v find v(dr2) at=$&t_read
+meas tran dr3_v find v(dr3) at=$&t_read
+meas tran dr4_v find v(dr4) at=$&t_read
+meas tran dr5_v find v(dr5) at=$&t_read
+meas tran dr6_v find v(dr6) at=$&t_read
+meas tran dr7_v find v(dr7) at=$&t_read
+meas tran dr8_v find v(dr8) at=$&t_read
+meas tran dr9_v find v(dr9) at=$&t_read
+meas tran dr10_v find v(dr10) at=$&t_read
+let ds_word = (ds0_v gt supply_v/2)*1 + (ds1_v gt supply_v/2)*2 + (ds2_v gt supply_v/2)*4 + (ds3_v gt supply_v/2)*8 + (ds4_v gt supply_v/2)*16 + (ds5_v gt supply_v/2)*32 + (ds6_v gt supply_v/2)*64 + (ds7_v gt supply_v/2)*128 + (ds8_v gt supply_v/2)*256 + (ds9_v gt supply_v/2)*512 - (ds10_v gt supply_v/2)*1024
+let dr_word = (dr0_v gt supply_v/2)*1 + (dr1_v gt supply_v/2)*2 + (dr2_v gt supply_v/2)*4 + (dr3_v gt supply_v/2)*8 + (dr4_v gt supply_v/2)*16 + (dr5_v gt supply_v/2)*32 + (dr6_v gt supply_v/2)*64 + (dr7_v gt supply_v/2)*128 + (dr8_v gt supply_v/2)*256 + (dr9_v gt supply_v/2)*512 - (dr10_v gt supply_v/2)*1024
+echo "ds = $&ds_word"
+echo "dr = $&dr_word"
+let ratio = ds_word/dr_word
+let ratio_error_pct = 100*(ratio - rs_ohm/rref_ohm)
+echo "ratio = $&ratio"
+echo "ratio_error_pct = $&ratio_error_pct"
+
+* TIMING
+meas tran t_last_code when v(xdut.ready)=0.6 rise=40
+let time_us = (t_last_code - t_enable)*1e6
+echo "time_us = $&time_us"
+
+* MEASUREMENTS WITH START HELD HIGH
+* The second enable is expected to fail, and its old value is cleared first.
+let t_second_enable = -1
+meas tran t_second_enable when v(xdut.en)=0.6 rise=2
+let measurements = 1 + (t_second_enable gt 0)
+echo "measurements = $&measurements"
+
+* COMPARATOR COMMON MODE
+* Taken at the first decision of each conversion.
+let common = (v(xdut.xadc.top_p) + v(xdut.xadc.top_n))/2
+meas tran t_decide_sa when v(xdut.ready)=0.6 rise=1
+meas tran t_decide_ra when v(xdut.ready)=0.6 rise=11
+meas tran t_decide_rb when v(xdut.ready)=0.6 rise=21
+meas tran t_decide_sb when v(xdut.ready)=0.6 rise=31
+meas tran cm_sa_v find common at=$&t_decide_sa
+meas tran cm_ra_v find common at=$&t_decide_ra
+meas tran cm_rb_v find common at=$&t_decide_rb
+meas tran cm_sb_v find common at=$&t_decide_sb
+echo "cm_sa_v = $&cm_sa_v"
+echo "cm_ra_v = $&cm_ra_v"
+echo "cm_rb_v = $&cm_rb_v"
+echo "cm_sb_v = $&cm_sb_v"
+
+* SENSE-PIN DISTURBANCE
+* Each pair at its sampling instant against the same pair just before its
+* phase ends, when the kick of the arrays has died away.
+let sensor = v(ssp) - v(ssn)
+let reference = v(srn) - v(srp)
+let t_sa = t_enable + 24u
+let t_ra = t_enable + 27u
+let t_rb = t_enable + 42u
+let t_sb = t_enable + 45u
+let t_end_a = t_enable + 28.9u
+let t_end_b = t_enable + 45.9u
+meas tran sensor_sa find sensor at=$&t_sa
+meas tran sensor_end_a find sensor at=$&t_end_a
+meas tran reference_ra find reference at=$&t_ra
+meas tran reference_end_a find reference at=$&t_end_a
+meas tran reference_rb find reference at=$&t_rb
+meas tran reference_end_b find reference at=$&t_end_b
+meas tran sensor_sb find sensor at=$&t_sb
+meas tran sensor_end_b find sensor at=$&t_end_b
+let disturbance_sa_mv = 1e3*(sensor_sa - sensor_end_a)
+let disturbance_ra_mv = 1e3*(reference_ra - reference_end_a)
+let disturbance_rb_mv = 1e3*(reference_rb - reference_end_b)
+let disturbance_sb_mv = 1e3*(sensor_sb - sensor_end_b)
+echo "disturbance_sa_mv = $&disturbance_sa_mv"
+echo "disturbance_ra_mv = $&disturbance_ra_mv"
+echo "disturbance_rb_mv = $&disturbance_rb_mv"
+echo "disturbance_sb_mv = $&disturbance_sb_mv"
+
+* POWER AT 1 KS/S
+meas tran supply_charge integ i(vdd) from=$&t_enable to=$&t_done
+meas tran refp_charge integ i(vrefp) from=$&t_enable to=$&t_done
+meas tran refn_charge integ i(vrefn) from=$&t_enable to=$&t_done
+meas tran supply_idle avg i(vdd) from=50u to=56u
+meas tran refp_idle avg i(vrefp) from=50u to=56u
+meas tran refn_idle avg i(vrefn) from=50u to=56u
+let energy_nj = -(supply_charge*supply_v + refp_charge*0.9 + refn_charge*0.3)*1e9
+let idle_uw = -(supply_idle*supply_v + refp_idle*0.9 + refn_idle*0.3)*1e6
+let power_uw = energy_nj + idle_uw*(1 - (t_done - t_enable)/1m)
+echo "energy_nj = $&energy_nj"
+echo "idle_uw = $&idle_uw"
+echo "power_uw = $&power_uw"
+.endc

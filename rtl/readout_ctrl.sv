@@ -1,0 +1,148 @@
+// Measurement sequencer and asynchronous SAR register of the readout macro.
+`timescale 1ns / 1ps
+
+module readout_ctrl (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic [4:0]  code,
+    input  logic        comp,      // input above the trial level
+    input  logic        ready,     // comparator has decided
+    output logic        en,        // reference, idac and comparator on
+    output logic        phase,     // 0: current into FS, 1: into FR
+    output logic        sel,       // 0: sensor pair, 1: reference pair
+    output logic        track,
+    output logic        conv,
+    output logic [9:0]  dac,
+    output logic [4:0]  code_q,
+    output logic [10:0] ds,
+    output logic [10:0] dr,
+    output logic        done,
+    output logic        busy
+);
+
+    // SCHEDULE, IN CYCLES OF CLK FROM ENABLE
+    localparam int SAMPLE_SA   = 24;
+    localparam int MUX_REF     = 25;
+    localparam int SAMPLE_RA   = 27;
+    localparam int TRACK_REF   = 28;
+    localparam int PHASE_B     = 29;
+    localparam int SAMPLE_RB   = 42;   // 24 + 45 = 27 + 42, drift cancels
+    localparam int MUX_SENSOR  = 43;
+    localparam int SAMPLE_SB   = 45;
+    localparam int LAST        = 46;
+
+    localparam logic [9:0] FIRST_TRIAL = 10'b10_0000_0000;
+
+    logic [5:0] cycle;
+    logic       start_q;
+    logic       conv_request;
+    logic [9:0] code_sa;
+    logic [9:0] code_ra;
+    logic [9:0] code_rb;
+
+    logic [9:0] trial;
+    logic       converted;
+
+    logic [5:0] cycle_next;
+    logic       launch;
+
+    assign cycle_next = cycle + 6'd1;
+    assign launch     = start && !start_q && !busy;
+
+    // SEQUENCER
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            start_q      <= 1'b1;
+            busy         <= 1'b0;
+            done         <= 1'b0;
+            cycle        <= '0;
+            en           <= 1'b0;
+            phase        <= 1'b0;
+            sel          <= 1'b0;
+            track        <= 1'b0;
+            conv_request <= 1'b0;
+            code_q       <= '0;
+            code_sa      <= '0;
+            code_ra      <= '0;
+            code_rb      <= '0;
+            ds           <= '0;
+            dr           <= '0;
+        end else begin
+            start_q <= start;
+
+            if (launch) begin
+                busy   <= 1'b1;
+                done   <= 1'b0;
+                cycle  <= '0;
+                en     <= 1'b1;
+                phase  <= 1'b0;
+                sel    <= 1'b0;
+                track  <= 1'b1;
+                code_q <= code;
+            end else if (busy) begin
+                cycle <= cycle_next;
+
+                case (int'(cycle_next))
+                    SAMPLE_SA, SAMPLE_RA, SAMPLE_RB, SAMPLE_SB: begin
+                        track        <= 1'b0;
+                        conv_request <= 1'b1;
+                    end
+
+                    MUX_REF: begin
+                        code_sa      <= dac;
+                        conv_request <= 1'b0;
+                        sel          <= 1'b1;
+                        track        <= 1'b1;
+                    end
+
+                    TRACK_REF: begin
+                        code_ra      <= dac;
+                        conv_request <= 1'b0;
+                        track        <= 1'b1;
+                    end
+
+                    PHASE_B: phase <= 1'b1;
+
+                    MUX_SENSOR: begin
+                        code_rb      <= dac;
+                        conv_request <= 1'b0;
+                        sel          <= 1'b0;
+                        track        <= 1'b1;
+                    end
+
+                    LAST: begin
+                        ds           <= {1'b0, code_sa} - {1'b0, dac};
+                        dr           <= {1'b0, code_rb} - {1'b0, code_ra};
+                        conv_request <= 1'b0;
+                        en           <= 1'b0;
+                        phase        <= 1'b0;
+                        busy         <= 1'b0;
+                        done         <= 1'b1;
+                    end
+
+                    default: ;
+                endcase
+            end
+        end
+    end
+
+    // SAR REGISTER
+    // Clocked by the comparator's ready and held at its first trial while no
+    // conversion is requested, so the sequencer reads a settled code one
+    // cycle after each sample.
+    always_ff @(posedge ready or negedge conv_request) begin
+        if (!conv_request) begin
+            dac       <= FIRST_TRIAL;
+            trial     <= FIRST_TRIAL;
+            converted <= 1'b0;
+        end else if (!converted) begin
+            dac       <= (dac & ~trial) | (comp ? trial : '0) | (trial >> 1);
+            trial     <= trial >> 1;
+            converted <= trial[0];
+        end
+    end
+
+    assign conv = conv_request && !converted;
+
+endmodule

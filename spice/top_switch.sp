@@ -1,0 +1,23 @@
+.subckt top_switch GATE HOLD IN TOP LSB VREFN VDD VSS
+* TOP PLATE
+XTOP_OUTER TOP GATE top_middle VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; half width, half the charge injected into the top plate
+XTOP_INNER top_middle GATE IN VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; 4.6 kOhm with the outer device at slow_cold
+XTOP_HOLD top_middle HOLD VREFN VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; only holds a node
+
+* LSB NODE
+* The LSB node is held at VREFN while tracking, not sampled, so that the LSB array does not
+* load the input and its missing signal share offsets the gain that the comparator's load adds.
+XLSB_OUTER LSB GATE lsb_middle VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; as the top plate
+XLSB_INNER lsb_middle GATE VREFN VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XLSB_HOLD lsb_middle HOLD VREFN VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* WIRE LOAD
+CW_TOP TOP VSS 1f
+CW_GATE GATE VSS 2f
+CW_top_middle top_middle VSS 1.5f
+CW_IN IN VSS 1f
+CW_HOLD HOLD VSS 1f
+CW_VREFN VREFN VSS 1.5f
+CW_LSB LSB VSS 1f
+CW_lsb_middle lsb_middle VSS 1.5f
+.ends top_switch

@@ -1,0 +1,1 @@
+from .procedure import TrimError, search, fraction

@@ -1,0 +1,53 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "measure.sp"
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
+
+
+class SimulationError(Exception):
+    pass
+
+
+def figures(log, names):
+    """The figures NAMES printed as 'name = value' in an ngspice log."""
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line.strip())
+        if match and match.group(1) in names:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise SimulationError(f"unreadable figure: {line.strip()!r}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationError(f"no figure {', '.join(missing)} in the simulator output")
+    return found
+
+
+def deck(header, netlist, parameters):
+    """The measurement deck with the run's header, cells and parameters."""
+    title, body = DECK.read_text().split("\n", 1)
+    body = body.replace("$ROOT", str(ROOT)).replace("\n.end\n", "\n")
+    overrides = " ".join(f"{name}={value}" for name, value in parameters.items())
+    return (f"{title}\n.include {header}\n.include {netlist}\n{body}"
+            f".param {overrides}\n.end\n")
+
+
+def measure(folder, header, netlist, **parameters):
+    """One whole-circuit measurement in FOLDER; returns its DS and DR."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck(header, netlist, parameters))
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited with {result.returncode} in {folder}")
+    values = figures(log, ["ds", "dr"])
+    return int(values["ds"]), int(values["dr"])
