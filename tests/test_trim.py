@@ -68,9 +68,20 @@ class Figures(unittest.TestCase):
             figures("", ["ds", "dr"])
 
 
+class Deck(unittest.TestCase):
+
+    def test_logic_view_by_relative_link(self):
+        # ngspice lowercases sim_args, so no path of the machine may stand there
+        from trim.measurement import deck
+        lines = [line for line in deck("header.spice", "cells.spice", {"code": 16}).splitlines()
+                 if "sim_args" in line]
+        self.assertEqual(len(lines), 1)
+        self.assertIn('sim_args=["./readout_ctrl.vvp"]', lines[0])
+
+
 class Measure(unittest.TestCase):
 
-    def run_fake(self, log, status=0):
+    def run_fake(self, log, status=0, keep=None):
         with tempfile.TemporaryDirectory() as folder:
             bin_folder = Path(folder) / "bin"
             bin_folder.mkdir()
@@ -79,13 +90,22 @@ class Measure(unittest.TestCase):
             os.environ.update(PATH=f"{bin_folder}:{saved['PATH']}", FAKE_LOG=str(CASES / log),
                               FAKE_STATUS=str(status))
             try:
-                return measure(Path(folder) / "run", "header.lib", "cells.sp", code=16, rs=5000)
+                reading = measure(Path(folder) / "run", "header.lib", "cells.sp", code=16, rs=5000)
+                if keep:
+                    keep(Path(folder) / "run")
+                return reading
             finally:
                 os.environ.clear()
                 os.environ.update(saved)
 
     def test_reading(self):
         self.assertEqual(self.run_fake("ngspice_good.log"), (-211, 870))
+
+    def test_logic_view_linked(self):
+        self.run_fake("ngspice_good.log", keep=self.assert_linked)
+
+    def assert_linked(self, folder):
+        self.assertTrue((folder / "readout_ctrl.vvp").is_symlink())
 
     def test_crash_fails(self):
         with self.assertRaises(SimulationError):

@@ -5,6 +5,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "measure.sp"
+COSIM = ROOT / "build" / "cosim" / "readout_ctrl.vvp"
+COSIM_LINK = "readout_ctrl.vvp"
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 
 
@@ -30,7 +32,10 @@ def figures(log, names):
 
 def deck(header, netlist, parameters):
     """The measurement deck with the run's header, cells and parameters."""
+    # ngspice lowercases the strings of sim_args, so the logic's view is reached
+    # through a link in the run folder rather than by a path that may hold capitals.
     title, body = DECK.read_text().split("\n", 1)
+    body = body.replace("$ROOT/build/cosim/readout_ctrl.vvp", f"./{COSIM_LINK}")
     body = body.replace("$ROOT", str(ROOT)).replace("\n.end\n", "\n")
     overrides = " ".join(f"{name}={value}" for name, value in parameters.items())
     return (f"{title}\n.include {header}\n.include {netlist}\n{body}"
@@ -41,6 +46,9 @@ def measure(folder, header, netlist, **parameters):
     """One whole-circuit measurement in FOLDER; returns its DS and DR."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    link = folder / COSIM_LINK
+    if not link.exists():
+        link.symlink_to(COSIM)
     (folder / "run.sp").write_text(deck(header, netlist, parameters))
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
