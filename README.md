@@ -42,7 +42,10 @@ column says otherwise. Rows with no figure are explained in signoff/pending.
 | reference_settling, 10 us after EN | 1% | 0.0043 | 0.0177 | 0.0024 | signoff run |
 | reference_startup, after a 100 us supply ramp | 1% | 0.00004 | 0.00009 | 0 | signoff run |
 | zero_offset, Rs = 0, ten mismatch samples | +-2 LSB | 0 in every sample | | | signoff run, read from each run log |
-| ratio_error_0p1, 0p5, 1p0; trim_landing | +-0.5% FS; 75 to 90% FS | no figure yet | | | the command benches timed out at 30 minutes in the last whole run |
+| ratio_error_0p1 (trimmed code) | +-0.5% FS | +0.120 | no figure | +0.098 | `make test` on a clean clone |
+| ratio_error_0p5 (trimmed code) | +-0.5% FS | +0.109 | no figure | +0.271 | `make test` on a clean clone |
+| ratio_error_1p0 (trimmed code) | +-0.5% FS | -0.326 | no figure | -0.217 | `make test` on a clean clone |
+| trim_landing, five mismatch samples | 75 to 90% FS | 89.16 to 89.84 | | | `make test` on a clean clone |
 | standby_current at 105 C (stretch) | 20 nA | 6473 | | | signoff run |
 | conversion_noise, model_agreement | 1 LSB; +-2 LSB | model not built | | | |
 | logic_bench, logic_reset, flow rows | | not built | | | |
