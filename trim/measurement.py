@@ -35,7 +35,7 @@ def deck(header, netlist, parameters):
     # ngspice lowercases the strings of sim_args, so the logic's view is reached
     # through a link in the run folder rather than by a path that may hold capitals.
     title, body = DECK.read_text().split("\n", 1)
-    body = body.replace("$ROOT/build/cosim/readout_ctrl.vvp", f"./{COSIM_LINK}")
+    body = body.replace(f"$ROOT/{COSIM.relative_to(ROOT)}", f"./{COSIM_LINK}")
     body = body.replace("$ROOT", str(ROOT)).replace("\n.end\n", "\n")
     overrides = " ".join(f"{name}={value}" for name, value in parameters.items())
     return (f"{title}\n.include {header}\n.include {netlist}\n{body}"
@@ -47,7 +47,7 @@ def measure(folder, header, netlist, **parameters):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     link = folder / COSIM_LINK
-    if not link.exists():
+    if not link.is_symlink():
         link.symlink_to(COSIM)
     (folder / "run.sp").write_text(deck(header, netlist, parameters))
     environment = dict(os.environ, OMP_NUM_THREADS="1")
