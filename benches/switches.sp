@@ -46,7 +46,7 @@ XBOOT_TOP top_on sweep gate_top VDD 0 bootstrap
 XBIT 0 ref_on ref_on_n gate_bottom gate_bottom sweep sweep VREFP VREFN bottom_p bottom_n VDD 0 bottom_switch
 Vbottom_p plus bottom_p 0
 Vbottom_n plus bottom_n 0
-XTOP gate_top ref_on sweep top lsb VREFN VDD 0 top_switch
+XTOP gate_top ref_on 0 VDD VREFN sweep top lsb VREFN VDD 0 top_switch
 Clsb lsb 0 1.8p
 Vtop plus top 0
 
@@ -62,7 +62,7 @@ XLOAD_BOTTOM07 0 ref_on ref_on_n gate_bottom gate_bottom sweep sweep VREFP VREFN
 XLOAD_BOTTOM08 0 ref_on ref_on_n gate_bottom gate_bottom sweep sweep VREFP VREFN 0 0 VDD 0 bottom_switch
 XLOAD_BOTTOM09 0 ref_on ref_on_n gate_bottom gate_bottom sweep sweep VREFP VREFN 0 0 VDD 0 bottom_switch
 XLOAD_BOTTOM10 0 ref_on ref_on_n gate_bottom gate_bottom sweep sweep VREFP VREFN 0 0 VDD 0 bottom_switch
-XLOAD_TOP gate_top ref_on sweep 0 0 VREFN VDD 0 top_switch
+XLOAD_TOP gate_top ref_on 0 VDD VREFN sweep 0 0 VREFN VDD 0 top_switch
 
 * REFERENCE SWITCHES
 * Both codes, with the bottom plates 10 mV inside the reference they connect to.
@@ -73,16 +73,36 @@ Vone_n one_n 0 0.31
 Vzero_p zero_p 0 0.31
 Vzero_n zero_n 0 0.89
 
-* OFF LEAKAGE OF THE MULTIPLEXER
-* The sensor pair is selected. The off pins sit at 0 against 0.65 V on the selected pins, then
-* the other way round.
-XLEAK_LOW VDD sel_sensor pin_high pin_high leak_low_srp leak_low_srn leak_low_inp leak_low_inn VDD 0 sense_mux
-Vpin_high pin_high 0 0.65
-Vleak_low_srp leak_low_srp 0 0
-Vleak_low_srn leak_low_srn 0 0
-XLEAK_HIGH VDD sel_sensor 0 0 leak_high_srp leak_high_srn leak_high_inp leak_high_inn VDD 0 sense_mux
-Vleak_high_srp leak_high_srp 0 0.65
-Vleak_high_srn leak_high_srn 0 0.65
+* LEAKAGE OF THE MULTIPLEXER
+* The sensor pair is selected and each pin has its own source. The selected pins sit at 0.65 V
+* against 0 on the off pins, then the other way round. INP and INN are left to the multiplexer,
+* so whatever leaks into them is drawn through the selected pins.
+XLEAK_LOW VDD sel_sensor high_ssp high_ssn low_srp low_srn leak_low_inp leak_low_inn VDD 0 sense_mux
+Vhigh_ssp high_ssp 0 0.65
+Vhigh_ssn high_ssn 0 0.65
+Vlow_srp low_srp 0 0
+Vlow_srn low_srn 0 0
+XLEAK_HIGH VDD sel_sensor low_ssp low_ssn high_srp high_srn leak_high_inp leak_high_inn VDD 0 sense_mux
+Vlow_ssp low_ssp 0 0
+Vlow_ssn low_ssn 0 0
+Vhigh_srp high_srp 0 0.65
+Vhigh_srn high_srn 0 0.65
+
+* BREAK BEFORE MAKE
+* Both pairs are precharged while EN is low, and each change of pair is between two boosted
+* pairs. A switch counts as on from 0.2 V of gate drive over its pin.
+Ven_break en_break_source 0 PWL(0 0 500n 0 501n {vdd})
+Ren_break en_break_source en_break 1k
+Vsel_break sel_break_source 0 PWL(0 0 1500n 0 1501n {vdd} 2500n {vdd} 2501n 0)
+Rsel_break sel_break_source sel_break 1k
+Vbreak_high break_high 0 0.65
+Rbreak_ssp break_high break_ssp 100
+Rbreak_ssn break_high break_ssn 100
+Rbreak_srp 0 break_srp 100
+Rbreak_srn 0 break_srn 100
+XBREAK en_break sel_break break_ssp break_ssn break_srp break_srn break_inp break_inn VDD 0 sense_mux
+Cbreak_inp break_inp 0 2.6p
+Cbreak_inn break_inn 0 2.6p
 
 * SAMPLING CAPACITANCE
 * Every bottom plate steps by 0.1 V against the top plate, with the LSB node left to the bridge.
@@ -93,8 +113,25 @@ Vcap_step cap_bottom 0 PWL(0 0 200n 0 210n 0.1)
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save i(vmux_ssp_out) i(vmux_ssn_out) i(vmux_srn_out) i(vmux_srp_out) i(vbottom_p) i(vbottom_n) i(vtop) i(vone_p) i(vone_n) i(vzero_p) i(vzero_n) i(vcap_top) i(vleak_low_srp) i(vleak_low_srn) i(vleak_high_srp) i(vleak_high_srn)
-tran 1n 1700n uic
+save i(vmux_ssp_out) i(vmux_ssn_out) i(vmux_srn_out) i(vmux_srp_out) i(vbottom_p) i(vbottom_n) i(vtop) i(vone_p) i(vone_n) i(vzero_p) i(vzero_n) i(vcap_top)
++ i(vhigh_ssp) i(vhigh_ssn) i(vlow_srp) i(vlow_srn) i(vlow_ssp) i(vlow_ssn) i(vhigh_srp) i(vhigh_srn)
++ v(xbreak.gate_ssp) v(xbreak.gate_srn)
+* The run goes on to 6 us, because the leakage of the multiplexer settles over microseconds.
+tran 1n 6000n 0 10n uic
+
+* BREAK BEFORE MAKE
+meas tran break_sensor_off when v(xbreak.gate_ssp)=0.85 fall=1 from=1400n
+meas tran break_reference_on when v(xbreak.gate_srn)=0.2 rise=1 from=1400n
+meas tran break_reference_off when v(xbreak.gate_srn)=0.2 fall=1 from=2400n
+meas tran break_sensor_on when v(xbreak.gate_ssp)=0.85 rise=1 from=2400n
+let break_to_reference = break_reference_on - break_sensor_off
+let break_to_sensor = break_sensor_on - break_reference_off
+let break_min = (break_to_reference + break_to_sensor - abs(break_to_reference - break_to_sensor))/2
+let break_ns = break_min*1e9
+echo "mux_break_ns = $&break_ns"
+unlet break_sensor_off break_reference_on break_reference_off break_sensor_on
+unlet break_to_reference break_to_sensor break_min break_ns
+
 linearize
 let step = 1n
 
@@ -138,14 +175,21 @@ let ron_ref = (ron_ref + r + abs(ron_ref - r))/2
 let charge = integ(i(vcap_top))
 let cs = abs(charge[300] - charge[190])/0.1
 
-* OFF LEAKAGE
-let leak = abs(i(vleak_low_srp)[1695])
-let r = abs(i(vleak_low_srn)[1695])
-let leak = (leak + r + abs(leak - r))/2
-let r = abs(i(vleak_high_srp)[1695])
-let leak = (leak + r + abs(leak - r))/2
-let r = abs(i(vleak_high_srn)[1695])
-let leak = (leak + r + abs(leak - r))/2
+* LEAKAGE
+* A selected pin is read 3 us after its pair turns on, the earliest sample after a change of
+* pair, and once settled. Its current flows through the switch and the sensor network.
+let leak_selected = 0
+foreach source vhigh_ssp vhigh_ssn vlow_ssp vlow_ssn
+  foreach instant 3100 5995
+    let r = abs(i($source)[$instant])
+    let leak_selected = (leak_selected + r + abs(leak_selected - r))/2
+  end
+end
+let leak_off = 0
+foreach source vlow_srp vlow_srn vhigh_srp vhigh_srn
+  let r = abs(i($source)[5995])
+  let leak_off = (leak_off + r + abs(leak_off - r))/2
+end
 
 * SETTLING
 * Tracking: both arrays lie between INP and INN, each behind its own bottom and top switch,
@@ -168,7 +212,9 @@ let settle_ref_ns = settle_ref*1e9
 echo "sampling_capacitance_pf = $&cs_pf"
 echo "settle_track_ns = $&settle_track_ns"
 echo "settle_ref_ns = $&settle_ref_ns"
-let leak_pa = leak*1e12
-echo "leak_mux_max_pa = $&leak_pa"
+let leak_off_pa = leak_off*1e12
+let leak_selected_pa = leak_selected*1e12
+echo "leak_mux_max_pa = $&leak_off_pa"
+echo "leak_selected_max_pa = $&leak_selected_pa"
 .endc
 .end
