@@ -2,6 +2,7 @@ Excitation start-up: settling after enable and after a slow supply ramp
 .include $ROOT/benches/network.sp
 .options method=gear reltol=1e-4 rshunt=1e12
 .param tenable=2u tramp=100u
+.csparam enable_time={tenable}
 
 * ENABLE STEP
 Vdd vdd 0 {vdd}
@@ -45,7 +46,7 @@ Xnetwork_ramp fs_ramp_pin fr_ramp ssp_ramp ssn_ramp srp_ramp srn_ramp 0 sensor_n
 
 .control
 set num_threads=1
-save i(vforce) i(vforce_ramp)
+save i(vforce) i(vforce_ramp) v(xreference.kick_n) v(vdd)
 tran 20n 170u
 
 * Measure results go to a file, so that the log carries only the figures.
@@ -61,6 +62,13 @@ let exc_ua_value = 1e6*exc_final
 echo "error_10us_pct = $&error_10"
 echo "error_24us_pct = $&error_24"
 echo "exc_ua = $&exc_ua_value"
+
+* START-UP KICK
+* The kick ends when XMD has charged kick_n to 70% of the supply.
+let kick_fraction = v(xreference.kick_n)/v(vdd)
+meas tran kick_end when kick_fraction=0.7 rise=1 >> measures.txt
+let kick = 1e9*(kick_end - enable_time)
+echo "kick_ns = $&kick"
 
 * SUPPLY RAMP
 let exc_ramp = i(vforce_ramp)

@@ -10,24 +10,26 @@ XMPPB phase0 phase_n0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps
 XMNPB phase0 phase_n0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * DELAY CHAIN
-XMPDE enable_late_n enable VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMNDE enable_late_n enable VSS VSS sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XCDE enable_late_n VSS cap_cmim w=5u l=5u
-XMPSE enable_late enable_late_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* Each slow stage delays an edge by about 7 ns at tt and 9 ns at slow_cold, which is the dead time
+* at each force pin.
+XMPDE enable_late_n enable VDD VDD sg13_lv_pmos w=0.6u l=2u as=0.204p ad=0.204p ps=1.88u pd=1.88u    ; weak pair into the capacitor sets the delay
+XMNDE enable_late_n enable VSS VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XCDE enable_late_n VSS cap_cmim w=7.3u l=7.3u    ; 80 fF
+XMPSE enable_late enable_late_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; restores a sharp edge
 XMNSE enable_late enable_late_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMPD1 phase_n1 phase0 VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMND1 phase_n1 phase0 VSS VSS sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XCD1 phase_n1 VSS cap_cmim w=5u l=5u
+XMPD1 phase_n1 phase0 VDD VDD sg13_lv_pmos w=0.6u l=2u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMND1 phase_n1 phase0 VSS VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XCD1 phase_n1 VSS cap_cmim w=7.3u l=7.3u
 XMPS1 phase1 phase_n1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMNS1 phase1 phase_n1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMPD2 phase_n2 phase1 VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMND2 phase_n2 phase1 VSS VSS sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XCD2 phase_n2 VSS cap_cmim w=5u l=5u
+XMPD2 phase_n2 phase1 VDD VDD sg13_lv_pmos w=0.6u l=2u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMND2 phase_n2 phase1 VSS VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XCD2 phase_n2 VSS cap_cmim w=7.3u l=7.3u
 XMPS2 phase2 phase_n2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMNS2 phase2 phase_n2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMPD3 phase_n3 phase2 VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMND3 phase_n3 phase2 VSS VSS sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XCD3 phase_n3 VSS cap_cmim w=5u l=5u
+XMPD3 phase_n3 phase2 VDD VDD sg13_lv_pmos w=0.6u l=2u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMND3 phase_n3 phase2 VSS VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XCD3 phase_n3 VSS cap_cmim w=7.3u l=7.3u
 XMPS3 phase3 phase_n3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMNS3 phase3 phase_n3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
@@ -72,10 +74,10 @@ XMPTR STR steer_r_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1
 XMNTR STR steer_r_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * LOW-SIDE SWITCHES
-XMWS1 FS gate_s switch_s VSS sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
+XMWS1 FS gate_s switch_s VSS sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u    ; stack of two, 210 to 380 Ohm on
 XMWS2 switch_s gate_s VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
-XMHS switch_s gate_s VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMWR1 FR gate_r switch_r VSS sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
+XMHS switch_s gate_s VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u    ; lifts the middle node while off, for low leakage
+XMWR1 FR gate_r switch_r VSS sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u    ; as on FS
 XMWR2 switch_r gate_r VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
 XMHR switch_r gate_r VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 

@@ -27,14 +27,14 @@ XMNC4A leg_n4 C4 leg_mid4 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p p
 XMNC4B leg_mid4 EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * INPUT
-XMSI source_in enable_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
-XMMI drain_in gate source_in VDD sg13_lv_pmos w=1.2u l=2u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u
-XMCI gate IIN drain_in VDD sg13_lv_pmos w=0.77u l=0.5u as=0.2618p ad=0.2618p ps=2.22u pd=2.22u
+XMSI source_in enable_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u    ; enable switch, half the mirror's width as in every leg
+XMMI drain_in gate source_in VDD sg13_lv_pmos w=1.2u l=2u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u    ; four unit fingers of 0.3u by 2u
+XMCI gate IIN drain_in VDD sg13_lv_pmos w=0.77u l=0.5u as=0.2618p ad=0.2618p ps=2.22u pd=2.22u    ; current density of the output cascode at code 16
 XRB gate IIN VSS rppd w=0.5u l=560u    ; about 0.3 V, the mirror's saturation margin
 
 * FIXED LEG
 XMSF source_fix enable_n VDD VDD sg13_lv_pmos w=13.2u l=0.13u ng=88 as=2.553p ad=2.508p ps=47.54u pd=46.64u
-XMMF common gate source_fix VDD sg13_lv_pmos w=26.4u l=2u ng=88 as=5.106p ad=5.016p ps=61.04u pd=59.84u
+XMMF common gate source_fix VDD sg13_lv_pmos w=26.4u l=2u ng=88 as=5.106p ad=5.016p ps=61.04u pd=59.84u    ; 88 units against the 31 of the binary legs, for 0.85 and 0.30 in the law
 
 * BINARY LEGS
 XMS0 source0 leg_n0 VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -49,13 +49,13 @@ XMS4 source4 leg_n4 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=16 as=0.501p ad=0.456
 XMM4 common gate source4 VDD sg13_lv_pmos w=4.8u l=2u ng=16 as=1.002p ad=0.912p ps=12.08u pd=10.88u
 
 * STEERING
-XMCS FS cascode_s common VDD sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XMCS FS cascode_s common VDD sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u    ; wide, so that it needs little headroom at the highest code
 XMPIS steer_n_s STS VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMNIS steer_n_s STS VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMTNS cascode_s STS IIN VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMTNS cascode_s STS IIN VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; passes the cascode bias from IIN
 XMTPS cascode_s steer_n_s IIN VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMUS cascode_s STS VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCR FR cascode_r common VDD sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XMUS cascode_s STS VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; holds the cascode off
+XMCR FR cascode_r common VDD sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u    ; as on FS
 XMPIR steer_n_r STR VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMNIR steer_n_r STR VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMTNR cascode_r STR IIN VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -65,7 +65,7 @@ XMUR cascode_r STR VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.
 * OFF STATE
 XMPG gate EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMPH IIN EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMNA1 common enable_n common_mid VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMNA1 common enable_n common_mid VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u    ; stacked pull-down of the common node while off
 XMNA2 common_mid enable_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * WIRING
