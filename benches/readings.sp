@@ -1,8 +1,18 @@
 * READINGS OF ONE MEASUREMENT
 .control
 set num_threads=1
+
+* SOLVER TOLERANCES
+* The whole-circuit runs keep reltol=1e-4 and the trtol of 1 that ngspice sets for XSPICE
+* devices. loose=1 takes reltol=3e-4 for make options, which records why: at 3e-4 or 1e-3,
+* or with trtol raised, a step in the latch's regeneration failed to converge at slow_cold
+* or in some mismatch samples.
+if loose_options = 1
+  option reltol=3e-4
+end
 save v(done) v(xdut.en) v(xdut.ready) v(xdut.xadc.top_p) v(xdut.xadc.top_n) i(vdd) i(vrefp) i(vrefn)
-+ v(ssp) v(ssn) v(srp) v(srn) v(ds0) v(dr0) v(ds1) v(dr1) v(ds2) v(dr2) v(ds3) v(dr3) v(ds4) v(dr4) v(ds5) v(dr5) v(ds6) v(dr6) v(ds7) v(dr7) v(ds8) v(dr8) v(ds9) v(dr9) v(ds10) v(dr10)
++ v(ssp) v(ssn) v(srp) v(srn) v(ssp_replica) v(ssn_replica) v(srp_replica) v(srn_replica)
++ v(xdut.track) v(ds0) v(dr0) v(ds1) v(dr1) v(ds2) v(dr2) v(ds3) v(dr3) v(ds4) v(dr4) v(ds5) v(dr5) v(ds6) v(dr6) v(ds7) v(dr7) v(ds8) v(dr8) v(ds9) v(dr9) v(ds10) v(dr10)
 tran 100n 56u uic
 
 * OUTPUT WORDS
@@ -69,32 +79,33 @@ echo "cm_rb_v = $&cm_rb_v"
 echo "cm_sb_v = $&cm_sb_v"
 
 * SENSE-PIN DISTURBANCE
-* Each pair at its sampling instant against the same pair just before its
-* phase ends, when the kick of the arrays has died away.
-let sensor = v(ssp) - v(ssn)
-let reference = v(srn) - v(srp)
-let t_sa = t_enable + 24u
-let t_ra = t_enable + 27u
-let t_rb = t_enable + 42u
-let t_sb = t_enable + 45u
-let t_end_a = t_enable + 28.9u
-let t_end_b = t_enable + 45.9u
-meas tran sensor_sa find sensor at=$&t_sa
-meas tran sensor_end_a find sensor at=$&t_end_a
-meas tran reference_ra find reference at=$&t_ra
-meas tran reference_end_a find reference at=$&t_end_a
-meas tran reference_rb find reference at=$&t_rb
-meas tran reference_end_b find reference at=$&t_end_b
-meas tran sensor_sb find sensor at=$&t_sb
-meas tran sensor_end_b find sensor at=$&t_end_b
-let disturbance_sa_mv = 1e3*(sensor_sa - sensor_end_a)
-let disturbance_ra_mv = 1e3*(reference_ra - reference_end_a)
-let disturbance_rb_mv = 1e3*(reference_rb - reference_end_b)
-let disturbance_sb_mv = 1e3*(sensor_sb - sensor_end_b)
+* Each pair at its sample instant, the fall of TRACK, against the unloaded replica.
+let sensor_residue = v(ssp) - v(ssn) - v(ssp_replica) + v(ssn_replica)
+let reference_residue = v(srn) - v(srp) - v(srn_replica) + v(srp_replica)
+meas tran t_sa when v(xdut.track)=0.6 fall=1
+meas tran t_ra when v(xdut.track)=0.6 fall=2
+meas tran t_rb when v(xdut.track)=0.6 fall=3
+meas tran t_sb when v(xdut.track)=0.6 fall=4
+meas tran residue_sa find sensor_residue at=$&t_sa
+meas tran residue_ra find reference_residue at=$&t_ra
+meas tran residue_rb find reference_residue at=$&t_rb
+meas tran residue_sb find sensor_residue at=$&t_sb
+let disturbance_sa_mv = 1e3*residue_sa
+let disturbance_ra_mv = 1e3*residue_ra
+let disturbance_rb_mv = 1e3*residue_rb
+let disturbance_sb_mv = 1e3*residue_sb
 echo "disturbance_sa_mv = $&disturbance_sa_mv"
 echo "disturbance_ra_mv = $&disturbance_ra_mv"
 echo "disturbance_rb_mv = $&disturbance_rb_mv"
 echo "disturbance_sb_mv = $&disturbance_sb_mv"
+let lsb = 0.6/1025
+let residues = vector(4)
+let residues[0] = abs(residue_sa)
+let residues[1] = abs(residue_ra)
+let residues[2] = abs(residue_rb)
+let residues[3] = abs(residue_sb)
+let disturbance_lsb = vecmax(residues)/lsb
+echo "disturbance_lsb = $&disturbance_lsb"
 
 * POWER AT 1 KS/S
 meas tran supply_charge integ i(vdd) from=$&t_enable to=$&t_done

@@ -81,8 +81,8 @@ XBOOT_TOP_P top_on INN gate_top_p VDD 0 bootstrap
 XBOOT_TOP_N top_on INP gate_top_n VDD 0 bootstrap
 
 * TOP PLATES
-XTOP_P gate_top_p ref_on INN top_p lsb_p VREFN VDD 0 top_switch
-XTOP_N gate_top_n ref_on INP top_n lsb_n VREFN VDD 0 top_switch
+XTOP_P gate_top_p ref_on 0 VDD VREFP INN top_p lsb_p VREFN VDD 0 top_switch
+XTOP_N gate_top_n ref_on 0 VDD VREFN INP top_n lsb_n VREFN VDD 0 top_switch
 
 * BOTTOM PLATES
 XBIT9 D9 ref_on ref_on_n gate_bottom_p gate_bottom_n INP INN VREFP VREFN bottom_p9 bottom_n9 VDD 0 bottom_switch

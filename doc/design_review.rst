@@ -41,8 +41,8 @@ Findings
      - erodes the ratio margin
      - Reference pair inverted onto the ADC, 2 us of tracking after each mux
        change, and the SB sample moved to cycle 45 (case R1).
-     - ``measure`` prints ``disturbance_sa_mv`` to ``disturbance_sb_mv``;
-       ``make slow-cold`` runs it at slow_cold.
+     - ``measure`` prints ``disturbance_sa_mv`` to ``disturbance_sb_mv`` at every
+       corner (row ``pair_disturbance``).
    * - 4
      - The settling budget assumed a current step; a real start-up left
        0.13 to 0.33% FS.
@@ -62,8 +62,8 @@ Findings
        0.6 V at slow_cold.
      - may block ratio_error_1p0 at slow_cold
      - Gate-boosted multiplexer and sampling switches.
-     - ``switches`` at slow_cold (``make switches``), rows
-       ``switch_settling``.
+     - ``switches`` at slow_cold (``make switches``), row
+       ``track_settling``.
    * - 7
      - Under d_cosim the logic has neither leakage nor switching energy, so
        power and standby read low.
@@ -103,10 +103,10 @@ Findings
      - The drawn CDAC array is never simulated in the ADC, and its own row
        allows twice the INL that the budget needs.
      - erodes the ratio margin
-     - The array is not drawn yet; the extracted array must run in
-       ``measure``, ``ratio``, ``zero`` and the model, with a project row of
-       0.25 LSB INL.
-     - Not built yet, listed in signoff/pending.
+     - The array is drawn and extracted; ``measure``, ``ratio``, ``zero`` and
+       ``standby`` run the extracted array, and signoff/cdac.toml holds the
+       project row ``systematic_inl`` (0.25 LSB).
+     - ``signoff run signoff/cdac.toml``; the model is not built yet.
    * - R3
      - No run covers the timing from the comparator's ready edge through the
        routed SAR register to the DAC.
@@ -120,3 +120,67 @@ Findings
      - fails the trim on a good part
      - The trim reads only DR and takes DR of 1000 or more as clipped.
      - The unit test of a clipped reading.
+
+Review of the array presets
+---------------------------
+
+The presets of the CDAC arrays before each change of pair (see "Array presets") changed the
+sampling scheme, so they were reviewed in the same way. One reviewer who had no part in them
+got the specification and the description of the change, and worked the cases below with a
+transient model of the bench network and the arrays of its own, per bit, at 0.5 ns steps.
+The residue in the reviewer's figures is the sampled input against the pair's final DC
+voltage. The project's row ``pair_disturbance`` measures it against an unloaded replica of the
+network in the same run, which leaves out the excitation's own start-up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 14 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - P1
+     - The RA preset is a fixed code. Over the trim's window (DR 768 to 922) the RA residue
+       spans -0.33 to +0.17 LSB, zero near DR 869; over the untrimmed range (DR 730 to 990)
+       -0.45 to +0.40 LSB. The preset matches the differential charge, not the charge into
+       INN, whose pin (SRP on the link node) is the slow one.
+     - minor (0.03% FS trimmed, 0.05% untrimmed)
+     - No fix yet. The transistor runs read 0.01 LSB at slow_cold (DR 732) and tt (DR 852);
+       at fast_hot the RA residue is dominated by leakage (P4). A preset from the previous
+       measurement would help every measurement but the first after reset, which is the one
+       the benches judge.
+     - ``measure`` at every corner (row ``pair_disturbance``).
+   * - P2
+     - Nothing in the description stops PRESET and tracking from being on together, for
+       example when a conversion ends after the clock edge.
+     - major if unguarded
+     - PRESET is the AND of the armed flag and the conversion's done flag, and the done
+       flag is held in reset from the clock edge that starts tracking, so a late decision
+       cannot raise PRESET. RST_N clears the armed flag at once. The top-plate switches
+       close about 2 ns after PRESET falls.
+     - ``make start-cases``: PRESET and TRACK never high together, RST_N during a preset.
+   * - P3
+     - The SB preset 1560 - SA needs 11 bits before the clip; a 10-bit sum would wrap.
+     - none found
+     - The sum is 12 bits wide and clips to 1023.
+     - ``make start-cases``: SA = 500 gives the SB preset 1023.
+   * - P4
+     - The claim that every residue stays below 0.25 LSB is false at SA and RA at
+       Rs = 10 kOhm against the final DC voltage, because the excitation and cables are
+       still settling at cycle 24.
+     - minor (the ratio error is 0.02% FS)
+     - The row measures the ADC's own disturbance against the replica, and the start-up
+       is covered by the ratio rows. At fast_hot the transistor runs showed a separate term:
+       the bootstraps leaked about 19 nA into the ADC inputs at 105 C, which moved the pins
+       through the network and gave up to 0.34 LSB. With the bootstraps mended the largest
+       residue at fast_hot is about 0.25 LSB, at RA.
+     - ``measure`` at fast_hot; the multiplexer's leakage row.
+   * - P5
+     - Preset time at slow_cold, the multiplexer's output charge, the sign and the 536
+       offset of both arrays, an open sensor, comparator offset up to 20 mV.
+     - none found
+     - The offset is 534 by the reviewer's estimate; a gap of 7 codes moves the residue by
+       at most 0.05 LSB.
+     - ``measure`` at every corner.

@@ -13,6 +13,7 @@ module readout_ctrl (
     output logic        sel,       // 0: sensor pair, 1: reference pair
     output logic        track,
     output logic        conv,
+    output logic        preset,    // top plates to their preset levels
     output logic [9:0]  dac,
     output logic [4:0]  code_q,
     output logic [10:0] ds,
@@ -34,6 +35,14 @@ module readout_ctrl (
 
     localparam logic [9:0] FIRST_TRIAL = 10'b10_0000_0000;
 
+    // ARRAY PRESETS
+    // Before each change of pair the arrays are charged from the references to the
+    // code that the new pair is expected to read, so they draw little charge from
+    // the sense pins. The top plates sit at VREFP or VREFN, 0.3 V from the DAC
+    // mid-level, which shifts the preset code by PRESET_OFFSET against the code read.
+    localparam int PRESET_OFFSET    = 536;
+    localparam int REFERENCE_TARGET = 85;    // RA at 83% of full scale, the trimmed middle
+
     logic [5:0] cycle;
     logic       start_q;
     logic       conv_request;
@@ -42,13 +51,20 @@ module readout_ctrl (
     logic [9:0] code_rb;
 
     logic [9:0] trial;
+    logic [9:0] sar;
     logic       converted;
+    logic       preset_armed;
+    logic [9:0] preset_code;
+    logic [11:0] sensor_preset;
 
     logic [5:0] cycle_next;
     logic       launch;
 
     assign cycle_next = cycle + 6'd1;
     assign launch     = start && !start_q && !busy;
+
+    // SB reads the complement of SA about mid-scale
+    assign sensor_preset = 12'(1024 + PRESET_OFFSET) - {2'b00, code_sa};
 
     // SEQUENCER
     always_ff @(posedge clk or negedge rst_n) begin
@@ -62,6 +78,8 @@ module readout_ctrl (
             sel          <= 1'b0;
             track        <= 1'b0;
             conv_request <= 1'b0;
+            preset_armed <= 1'b0;
+            preset_code  <= '0;
             code_q       <= '0;
             code_sa      <= '0;
             code_ra      <= '0;
@@ -84,20 +102,35 @@ module readout_ctrl (
                 cycle <= cycle_next;
 
                 case (int'(cycle_next))
-                    SAMPLE_SA, SAMPLE_RA, SAMPLE_RB, SAMPLE_SB: begin
+                    SAMPLE_SA: begin
+                        track        <= 1'b0;
+                        conv_request <= 1'b1;
+                        preset_armed <= 1'b1;
+                        preset_code  <= 10'(REFERENCE_TARGET + PRESET_OFFSET);
+                    end
+
+                    SAMPLE_RB: begin
+                        track        <= 1'b0;
+                        conv_request <= 1'b1;
+                        preset_armed <= 1'b1;
+                        preset_code  <= sensor_preset[11:10] != 2'b00 ? 10'h3ff : sensor_preset[9:0];
+                    end
+
+                    SAMPLE_RA, SAMPLE_SB: begin
                         track        <= 1'b0;
                         conv_request <= 1'b1;
                     end
 
                     MUX_REF: begin
-                        code_sa      <= dac;
+                        code_sa      <= sar;
                         conv_request <= 1'b0;
+                        preset_armed <= 1'b0;
                         sel          <= 1'b1;
                         track        <= 1'b1;
                     end
 
                     TRACK_REF: begin
-                        code_ra      <= dac;
+                        code_ra      <= sar;
                         conv_request <= 1'b0;
                         track        <= 1'b1;
                     end
@@ -105,14 +138,15 @@ module readout_ctrl (
                     PHASE_B: phase <= 1'b1;
 
                     MUX_SENSOR: begin
-                        code_rb      <= dac;
+                        code_rb      <= sar;
                         conv_request <= 1'b0;
+                        preset_armed <= 1'b0;
                         sel          <= 1'b0;
                         track        <= 1'b1;
                     end
 
                     LAST: begin
-                        ds           <= {1'b0, code_sa} - {1'b0, dac};
+                        ds           <= {1'b0, code_sa} - {1'b0, sar};
                         dr           <= {1'b0, code_rb} - {1'b0, code_ra};
                         conv_request <= 1'b0;
                         en           <= 1'b0;
@@ -133,16 +167,21 @@ module readout_ctrl (
     // cycle after each sample.
     always_ff @(posedge ready or negedge conv_request) begin
         if (!conv_request) begin
-            dac       <= FIRST_TRIAL;
+            sar       <= FIRST_TRIAL;
             trial     <= FIRST_TRIAL;
             converted <= 1'b0;
         end else if (!converted) begin
-            dac       <= (dac & ~trial) | (comp ? trial : '0) | (trial >> 1);
+            sar       <= (sar & ~trial) | (comp ? trial : '0) | (trial >> 1);
             trial     <= trial >> 1;
             converted <= trial[0];
         end
     end
 
     assign conv = conv_request && !converted;
+
+    // PRESET
+    // Between the last decision and the clock edge that changes the pair.
+    assign preset = preset_armed && converted;
+    assign dac    = preset ? preset_code : sar;
 
 endmodule

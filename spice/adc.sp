@@ -1,4 +1,4 @@
-.subckt adc EN TRACK CONV D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 INP INN VREFP VREFN IBIAS COMP READY VDD VSS
+.subckt adc EN TRACK CONV PRESET D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 INP INN VREFP VREFN IBIAS COMP READY VDD VSS
 
 * SAMPLING PHASES
 XPHASES EN TRACK top_on bottom_on ref_on ref_on_n VDD VSS sampling_phases
@@ -11,8 +11,12 @@ XBOOT_TOP_P top_on INN gate_top_p VDD VSS bootstrap
 XBOOT_TOP_N top_on INP gate_top_n VDD VSS bootstrap
 
 * TOP PLATES
-XTOP_P gate_top_p ref_on INN top_p lsb_p VREFN VDD VSS top_switch
-XTOP_N gate_top_n ref_on INP top_n lsb_n VREFN VDD VSS top_switch
+* The positive array's top plate is preset to VREFP and the negative one's to VREFN, which
+* stores a negative input on both arrays, as the reference pair in phase A and the sensor pair
+* in phase B present.
+XPRESET_INVERTER PRESET preset_n VDD VSS inverter
+XTOP_P gate_top_p ref_on PRESET preset_n VREFP INN top_p lsb_p VREFN VDD VSS top_switch
+XTOP_N gate_top_n ref_on PRESET preset_n VREFN INP top_n lsb_n VREFN VDD VSS top_switch
 
 * BOTTOM PLATES
 * The LSB bits and the termination track VREFN, so that only the MSB array samples the input.

@@ -10,7 +10,7 @@ XDELAY2_N late_n on_delayed VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.0
 * PRECHARGE
 XFLOOR1 boost_bottom on_n floor VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; long off phase, small is enough
 XFLOOR2 floor late_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XCEILING VDD GATE boost_top boost_top sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; well on the boosted plate
+XCEILING VDD GATE boost_top boost_top sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u    ; well on the boosted plate; long and narrow, because the charge it leaks while on comes from the input, and it still precharges in 50 ns
 XBOOST boost_top boost_bottom cap_cmim w=16u l=16u    ; 384 fF, ten times the gate load of ten switches
 
 * BOOST
@@ -22,7 +22,8 @@ XINPUT boost_bottom GATE IN VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2
 
 * DISCHARGE
 XCASCODE GATE VDD cascode VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; keeps the boosted gate off the lower device
-XDISCHARGE cascode on_n VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; sets the turn-off edge
+XDISCHARGE cascode on_n discharge VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; sets the turn-off edge
+XDISCHARGE2 discharge on_n VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; second in the stack, which cuts the leakage from the boosted gate while on
 
 * WIRE LOAD
 CW_on_n on_n VSS 3f
@@ -36,5 +37,6 @@ CW_boost_top boost_top VSS 2f
 CW_pass_gate pass_gate VSS 2f
 CW_IN IN VSS 1f
 CW_cascode cascode VSS 1f
+CW_discharge discharge VSS 1f
 CP_boost_bottom boost_bottom VSS 3f    ; plate to substrate, as in the array
 .ends bootstrap

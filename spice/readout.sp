@@ -22,7 +22,7 @@ Xreceive_code0_2 code0_b code0_i VDD VSS inverter
 
 * LOGIC
 Xcontrol clk_i rst_n_i start_i code4_i code3_i code2_i code1_i code0_i comp ready en phase sel track
-+ conv d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 cq4 cq3 cq2 cq1 cq0 DS10 DS9 DS8 DS7 DS6 DS5 DS4 DS3 DS2 DS1
++ conv d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 cq4 cq3 cq2 cq1 cq0 preset DS10 DS9 DS8 DS7 DS6 DS5 DS4 DS3 DS2 DS1
 + DS0 DR10 DR9 DR8 DR7 DR6 DR5 DR4 DR3 DR2 DR1 DR0 DONE BUSY VDD VSS readout_ctrl
 
 * EXCITATION
@@ -32,5 +32,5 @@ Xbridge en phase sts str FS FR VDD VSS hbridge
 
 * CONVERSION
 Xmux en sel SSP SSN SRP SRN inp inn VDD VSS sense_mux
-Xadc en track conv d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 inp inn VREFP VREFN ibcmp comp ready VDD VSS adc
+Xadc en track conv preset d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 inp inn VREFP VREFN ibcmp comp ready VDD VSS adc
 .ends readout

@@ -17,7 +17,7 @@ XAN3 ARMS2 READY_N VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p 
 * in the short time between the end of a strobe and the fall of READY, otherwise the next
 * delay would start from a residual charge and come out short.
 XPD RTOP ARM_N VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XRD RTOP DELAY VSS rppd w=0.5u l=280u    ; 145k
+XRD RTOP DELAY VSS rppd w=0.5u l=246u    ; 128k, ten decisions within 900 ns with rppd at wcs and 105 C (sf, 1.08 V)
 XCD DELAY VSS cap_cmim w=20u l=20u    ; 0.6 pF
 XND DELAY ARM_N VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 

@@ -3,11 +3,11 @@
 
 module readout_ctrl_cosim (
     input  logic [9:0]  inputs,     // ready comp code[4:0] start rst_n clk
-    output logic [19:0] control_n,  // complemented, restored by the inverters of the view
+    output logic [20:0] control_n,  // complemented, restored by the inverters of the view
     output logic [23:0] result_n
 );
 
-    logic        en, phase, sel, track, conv, done, busy;
+    logic        en, phase, sel, track, conv, preset, done, busy;
     logic [9:0]  dac;
     logic [4:0]  code_q;
     logic [10:0] ds, dr;
@@ -24,6 +24,7 @@ module readout_ctrl_cosim (
         .sel    (sel),
         .track  (track),
         .conv   (conv),
+        .preset (preset),
         .dac    (dac),
         .code_q (code_q),
         .ds     (ds),
@@ -32,7 +33,8 @@ module readout_ctrl_cosim (
         .busy   (busy)
     );
 
-    assign control_n = ~{code_q, dac, conv, track, sel, phase, en};
+    assign control_n = ~{preset, code_q, dac, conv, track, sel, phase, en};
     assign result_n  = ~{busy, done, dr, ds};
+
 
 endmodule

@@ -1,13 +1,15 @@
 import sys
 
 INPUTS = ["CLK", "RST_N", "START", "CODE0", "CODE1", "CODE2", "CODE3", "CODE4", "COMP", "READY"]
-CONTROLS = ["EN", "PHASE", "SEL", "TRACK", "CONV"] + [f"D{i}" for i in range(10)] + [f"CQ{i}" for i in range(5)]
+CONTROLS = (["EN", "PHASE", "SEL", "TRACK", "CONV"] + [f"D{i}" for i in range(10)]
+            + [f"CQ{i}" for i in range(5)] + ["PRESET"])
 RESULTS = [f"DS{i}" for i in range(11)] + [f"DR{i}" for i in range(11)] + ["DONE", "BUSY"]
 OUTPUTS = CONTROLS + RESULTS
 PORTS = (["CLK", "RST_N", "START"] + [f"CODE{i}" for i in range(4, -1, -1)] + ["COMP", "READY"]
          + ["EN", "PHASE", "SEL", "TRACK", "CONV"]
          + [f"D{i}" for i in range(9, -1, -1)]
          + [f"CQ{i}" for i in range(4, -1, -1)]
+         + ["PRESET"]
          + [f"DS{i}" for i in range(10, -1, -1)]
          + [f"DR{i}" for i in range(10, -1, -1)]
          + ["DONE", "BUSY", "VDD", "VSS"])
@@ -47,6 +49,14 @@ def view():
     lines.append(".model driver dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p")
     for name in OUTPUTS:
         lines.append(f"Xdrive_{name.lower()} {name.lower()}_n {name} VDD VSS inverter")
+    lines += ["", "* SOLVER PACING"]
+    lines.append("* A step across a strobe of the comparator fails to converge, and ngspice then restarts")
+    lines.append("* Newton from the failed iterate, where no shorter step converges either. While CONV is")
+    lines.append("* high this square wave puts a corner every 0.5 ns, so no step of a conversion is longer.")
+    lines.append("* It senses CONV without loading it, and its output drives nothing.")
+    lines.append("Apace %v(CONV) %v(pace) pacer")
+    lines.append(".model pacer square(cntl_array=[0 {0.4*vdd} {0.6*vdd} {vdd}] freq_array=[1k 1k 500meg 500meg]")
+    lines.append("+ out_low=0 out_high=1 duty_cycle=0.5 rise_time=0.5n fall_time=0.5n)")
     lines.append(".ends readout_ctrl")
     return "\n".join(lines) + "\n"
 

@@ -1,4 +1,4 @@
-// START and reset cases of readout_ctrl, self-checking, with a stand-in comparator.
+// START, reset and preset cases of readout_ctrl, self-checking, with a stand-in comparator.
 `timescale 1ns / 1ps
 
 module start_cases;
@@ -11,7 +11,7 @@ module start_cases;
     logic [4:0]  code = 5'd16;
     logic        comp = 1'b0;
     logic        ready = 1'b0;
-    logic        en, phase, sel, track, conv, done, busy;
+    logic        en, phase, sel, track, conv, preset, done, busy;
     logic [9:0]  dac;
     logic [4:0]  code_q;
     logic [10:0] ds, dr;
@@ -19,18 +19,21 @@ module start_cases;
     int failures = 0;
     int enables = 0;
     int dones = 0;
+    int presets = 0;
+    int overlaps = 0;
+    int level = 700;
 
     readout_ctrl dut (.*);
 
     always #500 clk = ~clk;
 
     // STAND-IN COMPARATOR
-    // Decides a fixed input of 700 LSB: a ready pulse every 40 ns while a
+    // Decides a fixed input of LEVEL LSB: a ready pulse every 40 ns while a
     // conversion runs.
     always begin
         @(posedge conv);
         while (conv) begin
-            #20 comp = (dac <= 10'd700);
+            #20 comp = (dac <= level);
             #1 ready = 1'b1;
             #19 ready = 1'b0;
         end
@@ -38,6 +41,9 @@ module start_cases;
 
     always @(posedge en) enables++;
     always @(posedge done) dones++;
+    always @(posedge preset) presets++;
+    always @(posedge clk) if (preset && track) overlaps++;
+    always @(posedge track) if (preset) overlaps++;
 
     task automatic check(input bit condition, input string what);
         if (!condition) begin
@@ -82,6 +88,33 @@ module start_cases;
         cycles(MEASUREMENT_CYCLES);
         check(enables == 2 && done, "no measurement from a pulse while BUSY");
 
+        // PRESETS
+        // Two a measurement; the SB preset is the complement of SA about mid-scale, clipped.
+        check(presets == 4, $sformatf("%0d presets in two measurements", presets));
+        level = 500;
+        #100 start = 1'b1;
+        cycles(2);
+        #100 start = 1'b0;
+        wait (preset);
+        #1 check(dac == 10'(85 + 536), $sformatf("RA preset code %0d", dac));
+        wait (!preset);
+        wait (preset);
+        #1 check(dut.code_sa == 10'd500 && dac == 10'd1023,
+              $sformatf("SB preset code %0d after SA %0d", dac, dut.code_sa));
+        cycles(MEASUREMENT_CYCLES);
+        level = 700;
+
+        // RESET DURING A PRESET
+        #100 start = 1'b1;
+        cycles(2);
+        #100 start = 1'b0;
+        wait (preset);
+        #10 rst_n = 1'b0;
+        #1 check(!preset && !en && !busy, "RST_N low ends a preset at once");
+        cycles(3);
+        #200 rst_n = 1'b1;
+        cycles(2);
+
         // RESET WHILE BUSY
         #100 start = 1'b1;
         cycles(2);
@@ -94,7 +127,8 @@ module start_cases;
         #200 rst_n = 1'b1;
         cycles(2 * MEASUREMENT_CYCLES);
         check(!en && !busy && !done, "idle and no DONE after reset while BUSY");
-        check(enables == 3 && dones == 2, $sformatf("%0d enables and %0d DONE pulses", enables, dones));
+        check(enables == 5 && dones == 3, $sformatf("%0d enables and %0d DONE pulses", enables, dones));
+        check(overlaps == 0, $sformatf("PRESET and TRACK high together %0d times", overlaps));
 
         $display("start_case_failures = %0d", failures);
         $finish;

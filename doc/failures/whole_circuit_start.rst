@@ -26,3 +26,7 @@ conversion, at 29.3 us. A run to 31 us with ``rshunt=1e12`` (1 pA at 1 V on
 every node) passed that conversion, while ``gmin=1e-10`` did not. The option
 is not in the benches yet, because no whole measurement at slow_cold has been
 made with it.
+
+The stops had a common cause, a step across a strobe of the comparator, which the note
+"Solver stops at a strobe" describes. With the solver paced through the conversions, the
+runs finish at every corner with ``reltol=1e-4`` and need no ``rshunt``.

@@ -1,0 +1,366 @@
+Crossings
+=========
+
+The signoff corners pair slow transistors with low supply, cold and high-resistance passives,
+and fast transistors with the opposite. The excitation blocks (``reference``, ``idac`` and
+``hbridge``) were also run once at the crossings that the specification's ranges allow
+outside those pairings: process tt, ss, ff, fs and sf, 1.08 to 1.32 V, -40 to 105 C, and
+the kit's res and cap corners at bcs or wcs. The corners and rows are in
+``benches/crossings/excitation.toml``, which CI does not run. Each crossing ran the two
+testbenches of the blocks once, on the schematic:
+
+.. code-block:: sh
+
+   signoff sim benches/crossings/excitation.toml startup --corner NAME
+   signoff sim benches/crossings/excitation.toml excitation --corner NAME
+
+Every row holds at every crossing with the present netlists, including the trim's reach.
+
+Trim reach
+----------
+
+The blocks have no trim of their own. The trim procedure steps CODE from 16 and must land
+DR at 75 to 90% of full scale. The measure testbench at tt read DR = 853 at a code 16
+current of 24.61 uA (the first cut), so DR is 34.7 LSB per uA. Code 0 gives 0.846 times the
+code 16 current and code 31 gives 1.145 times it, so the landing can be reached when the code
+16 current lies between 19.4 and 31.4 uA. The configuration holds this window as the row
+``trim_reach`` on ``excitation.exc_code16_ua``.
+
+The function row runs at code 16 without trim, so at fast_hot the untrimmed reading must
+also stay clear of the end of the ADC's range. We keep the fast_hot current near 28.3 uA, as
+in the first cut. With these blocks and the first cut's other blocks, the measure testbench
+at fast_hot (``signoff sim signoff/readout.toml measure --corner fast_hot``) read DR = 992
+(97% of full scale) and a ratio error of +0.30% FS. The first cut throughout read DR = 986
+and +0.20% FS. One LSB of DS is 0.1% FS there.
+
+Corners
+-------
+
+The passives are set against the transistors in the first group. The second group takes
+the current to its extremes, because it rises as the rsil resistance falls and as the
+temperature falls. The mixed process corners take the passives that push the current
+furthest at each temperature. hbt follows res and has no device in these blocks.
+
+===============  =======  =====  ========  ==========
+Corner           Process  VDD    Temp (C)  res, cap
+===============  =======  =====  ========  ==========
+tt               tt       1.20   27        typical
+slow_cold        ss       1.08   -40       wcs
+fast_hot         ff       1.32   105       bcs
+ss_hot_bcs       ss       1.08   105       bcs
+ff_cold_wcs      ff       1.32   -40       wcs
+ss_cold_bcs      ss       1.08   -40       bcs
+ff_hot_wcs       ff       1.32   105       wcs
+ff_cold_bcs      ff       1.32   -40       bcs
+ss_hot_wcs       ss       1.08   105       wcs
+fs_cold_low      fs       1.08   -40       bcs
+fs_cold_high     fs       1.32   -40       bcs
+fs_hot_low       fs       1.08   105       wcs
+fs_hot_high      fs       1.32   105       wcs
+sf_cold_low      sf       1.08   -40       bcs
+sf_cold_high     sf       1.32   -40       bcs
+sf_hot_low       sf       1.08   105       wcs
+sf_hot_high      sf       1.32   105       wcs
+===============  =======  =====  ========  ==========
+
+Results
+-------
+
+The figures below come from the two commands above on the present netlists. The code 16
+current and the compliance error are from the excitation testbench, and the ratio is taken to
+the tt figure of 24.06 uA. The compliance error is the fall of the code 31 current when FS
+moves from 0.1 to 0.62 V. The dead time is the shortest time at any edge of EN or PHASE with
+neither the low-side switch nor the steering of a force pin on. The kick is from the startup
+testbench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 16 (uA)
+     - Ratio to tt
+     - reference_settling (%)
+     - reference_startup (%)
+     - hbridge_on_resistance (Ohm)
+     - hbridge_break_before_make (ns)
+     - Dead time (ns)
+     - Compliance error (%)
+     - Kick (ns)
+   * - Limit
+     - 19.4 to 31.4
+     -
+     - 1
+     - 1
+     - 500
+     - 0
+     -
+     -
+     -
+   * - tt
+     - 24.06
+     - 1.000
+     - 0.0044
+     - 0.00000
+     - 261
+     - 0
+     - 6.67
+     - 0.074
+     - 67
+   * - slow_cold
+     - 20.73
+     - 0.862
+     - 0.0125
+     - 0.00005
+     - 309
+     - 0
+     - 8.54
+     - 0.094
+     - 127
+   * - fast_hot
+     - 28.33
+     - 1.177
+     - 0.0024
+     - 0.00000
+     - 276
+     - 0
+     - 5.79
+     - 0.084
+     - 40
+   * - ss_hot_bcs
+     - 27.46
+     - 1.141
+     - 0.0014
+     - 0.00007
+     - 380
+     - 0
+     - 10.37
+     - 0.156
+     - 100
+   * - ff_cold_wcs
+     - 21.38
+     - 0.889
+     - 0.0050
+     - 0.00000
+     - 208
+     - 0
+     - 4.38
+     - 0.064
+     - 43
+   * - ss_cold_bcs
+     - 28.57
+     - 1.188
+     - 0.0093
+     - 0.00000
+     - 310
+     - 0
+     - 7.42
+     - 0.100
+     - 120
+   * - ff_hot_wcs
+     - 20.93
+     - 0.870
+     - 0.0041
+     - 0.00000
+     - 275
+     - 0
+     - 6.67
+     - 0.089
+     - 42
+   * - ff_cold_bcs
+     - 29.54
+     - 1.228
+     - 0.0036
+     - 0.00003
+     - 209
+     - 0
+     - 3.76
+     - 0.061
+     - 41
+   * - ss_hot_wcs
+     - 20.43
+     - 0.849
+     - 0.0039
+     - 0.00005
+     - 379
+     - 0
+     - 12.09
+     - 0.125
+     - 106
+   * - fs_cold_low
+     - 28.88
+     - 1.200
+     - 0.0091
+     - 0.00000
+     - 278
+     - 0
+     - 5.73
+     - 0.101
+     - 94
+   * - fs_cold_high
+     - 29.27
+     - 1.217
+     - 0.0112
+     - 0.00007
+     - 207
+     - 0
+     - 4.27
+     - 0.055
+     - 55
+   * - fs_hot_low
+     - 20.62
+     - 0.857
+     - 0.0038
+     - 0.00005
+     - 347
+     - 0
+     - 10.07
+     - 0.129
+     - 85
+   * - fs_hot_high
+     - 20.87
+     - 0.867
+     - 0.0049
+     - 0.00000
+     - 273
+     - 0
+     - 7.34
+     - 0.069
+     - 57
+   * - sf_cold_low
+     - 29.02
+     - 1.206
+     - 0.0016
+     - 0.00000
+     - 298
+     - 0
+     - 5.92
+     - 0.105
+     - 82
+   * - sf_cold_high
+     - 29.45
+     - 1.224
+     - 0.0052
+     - 0.00000
+     - 209
+     - 0
+     - 4.37
+     - 0.058
+     - 49
+   * - sf_hot_low
+     - 20.55
+     - 0.854
+     - 0.0033
+     - 0.00000
+     - 366
+     - 0
+     - 10.18
+     - 0.140
+     - 73
+   * - sf_hot_high
+     - 20.80
+     - 0.865
+     - 0.0045
+     - 0.00000
+     - 275
+     - 0
+     - 7.50
+     - 0.076
+     - 50
+
+The code 16 current spans 20.43 uA (ss_hot_wcs) to 29.54 uA (ff_cold_bcs), 0.849 to 1.228
+times its tt value, which leaves 5% below and 6% above the trim's window. The code law
+error stays below 0.35% at every crossing.
+
+We chose 0.62 V for the compliance test because it covers FS at Rs = 10 kOhm (20.4 kOhm with
+Rref and the leads) for every untrimmed code 16 current above and for every trimmed current,
+which is at most 26.6 uA at 90% of full scale.
+
+First cut
+---------
+
+The first cut of the reference missed the trim's window at three crossings. The same two
+commands on the first cut's netlists gave these code 16 currents:
+
+==============  ================  ==========
+Corner          First cut (uA)    Now (uA)
+==============  ================  ==========
+tt              24.61             24.06
+slow_cold       21.32             20.73
+fast_hot        28.18             28.33
+ff_cold_bcs     32.59 (missed)    29.54
+fs_cold_high    32.25 (missed)    29.27
+sf_cold_high    32.58 (missed)    29.45
+ss_hot_wcs      19.77             20.43
+==============  ================  ==========
+
+The cause and the fix are in the failure note "Excitation beyond the trim's reach at cold
+corners with low rsil". Every other row of the first cut held at every crossing.
+
+Capacitors
+----------
+
+The start-up capacitor of the reference and the four delay capacitors of the hbridge were
+5 um squares of cap_cmim, below the 7 um that the kit's model gives as its valid range.
+
+- The start-up capacitor is now 7 um square. XMD, which charges it once the core runs, is
+  0.3 of the pair's unit and has a series switch that cuts its leakage while off. The kick
+  column above is the time from EN to kick_n at 70% of the supply. The startup testbench on
+  the first cut's reference gave 60, 110 and 40 ns at tt, slow_cold and fast_hot, against 67,
+  127 and 40 ns now.
+- The delay capacitors of the hbridge are now 7.3 um squares, and the weak pair of each slow
+  stage is twice as wide. On the excitation testbench the shortest dead time is 6.67, 8.54,
+  5.79 and 3.76 ns at tt, slow_cold, fast_hot and ff_cold_bcs. The first cut's hbridge with
+  the present reference gave 6.42, 8.80, 5.31 and 3.84 ns on the same testbench.
+
+Not run
+-------
+
+- Mismatch at the crossings. The unit current's mismatch adds to the spread above and uses
+  part of the 5 and 6% left in the trim's window.
+- The whole circuit at the crossings, and the comparator with the bias current that the
+  reference gives at each crossing.
+
+ADC blocks
+----------
+
+The multiplexer, the sampling front end with the extracted CDAC array, the comparator and the
+sar_timer ran their shortest benches once at the same corners, from
+``benches/crossings/adc.toml`` (``make crossings`` runs both configurations):
+
+.. code-block:: sh
+
+   signoff sim benches/crossings/adc.toml switches sampling comparator sar_timer --corner NAME
+
+The rows are track_settling (at most 2000 ns), sampling_offset and sampling_common_mode (each
+within 0.5 LSB), the comparator's decision at 1 LSB after 0.15 V of the opposite sign (at most
+20 ns, a bound of this table only) and conversion_strobes (at least 10 within 900 ns).
+
+===============  ========  ========  ========  ========  ===========
+Corner           Settling  Offset    CM shift  Decision  Strobes
+                 (ns)      (LSB)     (LSB)     (ns)      145k / 128k
+===============  ========  ========  ========  ========  ===========
+tt                    769    -0.045    +0.055      1.20  12 / 14
+slow_cold            1321    -0.019    -0.053      2.51  10 / 11
+fast_hot              617    -0.078    +0.093      0.83  15
+ss_hot_bcs           1277    -0.078    +0.026      2.02  14
+ff_cold_wcs           590    -0.019    +0.116      0.80  11
+ss_cold_bcs          1127    -0.077    -0.050      2.13  14
+ff_hot_wcs            739    -0.020    +0.254      0.88  10
+ff_cold_bcs           501    -0.078    +0.105      0.74  16
+ss_hot_wcs           1627    -0.019    +0.040      2.36  10 / 11
+fs_cold_low           861    -0.077    -0.046      1.53  16
+fs_cold_high          518    -0.078    +0.051      0.88  17 / 19
+fs_hot_low           1219    -0.019    +0.040      1.83  11
+fs_hot_high           760    -0.019    +0.037      1.04  11
+sf_cold_low          1025    -0.077    +0.058      1.61  14
+sf_cold_high          562    -0.077    +0.061      0.90  15
+sf_hot_low           1357    -0.021    -0.430      1.87  9 / 10
+sf_hot_high           804    -0.019    +0.091      1.06  10
+===============  ========  ========  ========  ========  ===========
+
+The timer gave only nine decisions within 900 ns at sf_hot_low, where the rppd of its delay sits
+at wcs and 105 C with slow NMOS devices. Its resistor is now 128 kOhm in place of 145 kOhm
+(note "Timer at the hot crossings"). The last column gives the strobes with the first and with
+the present resistor, where both were run; a shorter resistor only adds decisions at the other
+corners. Every other row holds at every crossing, with the common-mode shift nearest its
+limit at sf_hot_low (-0.43 LSB).

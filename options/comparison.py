@@ -1,0 +1,23 @@
+from pathlib import Path
+
+from trim.measurement import SimulationError, figures
+
+LIMIT_LSB = 1
+
+
+def readings(log):
+    """DS and DR printed in one whole-circuit run log."""
+    values = figures(log, ["ds", "dr"])
+    return int(values["ds"]), int(values["dr"])
+
+
+def differences(chosen, loose):
+    """Largest change of DS or DR, in LSB, from the chosen options to the looser ones."""
+    return max(abs(loose[0] - chosen[0]), abs(loose[1] - chosen[1]))
+
+
+def run_log(folder, corner):
+    log = Path(folder) / "spec" / "measure" / corner / "run.log"
+    if not log.is_file():
+        raise SimulationError(f"no run log in {log.parent}")
+    return log.read_text()
