@@ -14,8 +14,7 @@ XRLN LOAD PREP VSS rppd w=0.5u l=195u
 XMIP PREN INP TAIL VSS sg13_lv_nmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u    ; weak inversion for gain, and a low gate drive that leaves the tail in saturation
 XMIN PREP INN TAIL VSS sg13_lv_nmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 XMTL TAIL BIASN VSS VSS sg13_lv_nmos w=20u l=4u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u    ; 10 units, 10 uA, fingers as wide as the unit because the ratio is exponential in any threshold shift
-XCBP VSS PREP VSS VSS sg13_lv_nmos w=1.5u l=1.5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u    ; gate capacitance on each output sets the noise bandwidth, since a MIM capacitor within the model's range is five times too large
-XCBN VSS PREN VSS VSS sg13_lv_nmos w=1.5u l=1.5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XCBW PREP PREN cap_cmim w=3u l=3u    ; 14 fF across the outputs sets the noise bandwidth
 
 * CLOCK GATING
 XMEP ENB EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
