@@ -56,8 +56,13 @@ build/logic/start_cases.vvp: $(RTL) benches/logic/start_cases.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s start_cases -o $@ $^
 
+# The logic's cell netlist, which the measure and standby benches read, is routed while the
+# array is signed off, so that those benches need not route it again in their run folders.
 signoff: cosim cdac-layout
-	$(SIGNOFF) run $(CDAC_CONFIG)
+	$(MAKE) power-netlist > build/power_netlist.log 2>&1 & routed=$$!; \
+	    $(SIGNOFF) run $(CDAC_CONFIG); array=$$?; \
+	    wait $$routed || { echo "signoff: make power-netlist failed, see build/power_netlist.log"; exit 1; }; \
+	    exit $$array
 	$(SIGNOFF) run $(CONFIG)
 
 cdac: cdac-layout
@@ -101,3 +106,70 @@ trim-fast-hot: cosim cdac-layout
 
 clean:
 	rm -rf build
+
+# LOGIC BENCH
+# The sequencer's self-checking bench and reset test, and a generic synthesis with no
+# latch but the clock gate's.
+.PHONY: logic logic-synth
+
+logic:
+	mkdir -p build/logic
+	$(PYTHON) benches/logic/run.py build/logic | tee build/logic/figures.txt
+	grep -q '^failures = 0$$' build/logic/figures.txt
+	grep -q '^reset_unknowns = 0$$' build/logic/figures.txt
+
+logic-synth:
+	mkdir -p build/logic
+	TMPDIR=/tmp yosys -q -l build/logic/synth.log -s benches/logic/synth.ys
+	grep -E 'cells|DLATCH' build/logic/synth_stat.txt
+
+# MODEL RECORDS
+# Records of the error-and-noise model, too long for CI, one corner a run and each in its own
+# folder, because a run empties its folder first. doc/model.rst holds their results, and
+# model-fault shows the planted comparator fault caught on a copy.
+.PHONY: model-records model-linearity model-ratio model-averaging model-mismatch model-plots \
+        model-fault
+
+MODEL_RECORDS = benches/model/records.toml
+
+model-records: model-linearity model-ratio model-averaging model-mismatch model-plots
+
+model-linearity: cdac-layout
+	$(SIGNOFF) sim $(MODEL_RECORDS) model_linearity --corner tt --out build/model_records/linearity
+
+model-ratio: cdac-layout
+	$(SIGNOFF) sim $(MODEL_RECORDS) model_ratio --corner tt --out build/model_records/ratio_tt
+	$(SIGNOFF) sim $(MODEL_RECORDS) model_ratio --corner slow_cold \
+	    --out build/model_records/ratio_slow_cold
+	$(SIGNOFF) sim $(MODEL_RECORDS) model_ratio --corner fast_hot \
+	    --out build/model_records/ratio_fast_hot
+
+model-averaging: cdac-layout
+	$(SIGNOFF) sim $(MODEL_RECORDS) model_averaging --corner tt --out build/model_records/averaging
+
+model-mismatch: cdac-layout
+	$(SIGNOFF) sim $(MODEL_RECORDS) model_mismatch --corner tt --out build/model_records/mismatch
+
+model-plots:
+	$(PYTHON) -m model.plots build/model_records doc
+
+model-fault: cosim cdac-layout
+	rm -rf build/model_fault_copy
+	mkdir -p build/model_fault_copy/build
+	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C build/model_fault_copy
+	cp -r build/gds build/cosim build/model_fault_copy/build/
+	cd build/model_fault_copy && patch -p1 < tests/faults/comparator_load_undersized.patch
+	cd build/model_fault_copy && $(SIGNOFF) sim $(CONFIG) model --corner slow_cold \
+	    --out build/model_sim | tee build/model_sim.log
+	grep -q '^row conversion_noise, missed' build/model_fault_copy/build/model_sim.log
+
+# FLOW AND LOGIC POWER
+# The routed logic, and its netlist of kit cells at transistor level for the standby bench,
+# which routes it afresh in its own folder when this one is missing or stale.
+.PHONY: flow power-netlist
+
+flow:
+	$(PYTHON) -m flow
+
+power-netlist:
+	$(PYTHON) -m power netlist

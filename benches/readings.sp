@@ -10,10 +10,10 @@ set num_threads=1
 if loose_options = 1
   option reltol=3e-4
 end
-save v(done) v(xdut.en) v(xdut.ready) v(xdut.xadc.top_p) v(xdut.xadc.top_n) i(vdd) i(vrefp) i(vrefn)
+save v(done) v(xdut.en) v(xdut.ready) v(xdut.xadc.top_p) v(xdut.xadc.top_n) i(vdd) i(vpin_refp) i(vpin_refn)
 + v(ssp) v(ssn) v(srp) v(srn) v(ssp_replica) v(ssn_replica) v(srp_replica) v(srn_replica)
 + v(xdut.track) v(ds0) v(dr0) v(ds1) v(dr1) v(ds2) v(dr2) v(ds3) v(dr3) v(ds4) v(dr4) v(ds5) v(dr5) v(ds6) v(dr6) v(ds7) v(dr7) v(ds8) v(dr8) v(ds9) v(dr9) v(ds10) v(dr10)
-tran 100n 56u uic
+tran 100n 58u uic
 
 * OUTPUT WORDS
 meas tran t_enable when v(xdut.en)=0.6 rise=1
@@ -109,11 +109,11 @@ echo "disturbance_lsb = $&disturbance_lsb"
 
 * POWER AT 1 KS/S
 meas tran supply_charge integ i(vdd) from=$&t_enable to=$&t_done
-meas tran refp_charge integ i(vrefp) from=$&t_enable to=$&t_done
-meas tran refn_charge integ i(vrefn) from=$&t_enable to=$&t_done
-meas tran supply_idle avg i(vdd) from=50u to=56u
-meas tran refp_idle avg i(vrefp) from=50u to=56u
-meas tran refn_idle avg i(vrefn) from=50u to=56u
+meas tran refp_charge integ i(vpin_refp) from=$&t_enable to=$&t_done
+meas tran refn_charge integ i(vpin_refn) from=$&t_enable to=$&t_done
+meas tran supply_idle avg i(vdd) from=52u to=58u
+meas tran refp_idle avg i(vpin_refp) from=52u to=58u
+meas tran refn_idle avg i(vpin_refn) from=52u to=58u
 let energy_nj = -(supply_charge*supply_v + refp_charge*0.9 + refn_charge*0.3)*1e9
 let idle_uw = -(supply_idle*supply_v + refp_idle*0.9 + refn_idle*0.3)*1e6
 let power_uw = energy_nj + idle_uw*(1 - (t_done - t_enable)/1m)

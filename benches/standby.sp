@@ -6,11 +6,11 @@ Readout idle current
 
 .control
 set num_threads=1
-save i(vdd) i(vrefp) i(vrefn)
+save i(vdd) i(vpin_refp) i(vpin_refn)
 tran 100n 20u uic
 meas tran supply_idle avg i(vdd) from=10u to=20u
-meas tran refp_idle avg i(vrefp) from=10u to=20u
-meas tran refn_idle avg i(vrefn) from=10u to=20u
+meas tran refp_idle avg i(vpin_refp) from=10u to=20u
+meas tran refn_idle avg i(vpin_refn) from=10u to=20u
 let current_na = -(supply_idle + refp_idle + refn_idle)*1e9
 echo "current_na = $&current_na"
 .endc

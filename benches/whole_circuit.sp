@@ -22,6 +22,14 @@ Rrefn refn_source vrefn 100
 Crefn vrefn 0 100n
 .ic v(vrefp)=0.9 v(vrefn)=0.3
 
+* REFERENCE PIN CURRENTS
+* The readings take the macro's reference currents at its pins. The sources' own currents
+* carry the 10 us recovery of the 100 nF board capacitors after power-up and after each
+* conversion, which read as microamps of idle current at 10 to 20 us. Each meter is oriented
+* as the source, so a current drawn by the macro is negative.
+Vpin_refp vrefp_pin vrefp 0
+Vpin_refn vrefn_pin vrefn 0
+
 * DIGITAL PINS
 * START rises once and stays high past DONE, which must give one measurement.
 Vclk clk_source 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
@@ -42,7 +50,7 @@ Rcode1 code1_source code1 1k
 Rcode0 code0_source code0 1k
 
 * MACRO AND SENSOR
-Xdut vdd 0 vrefp vrefn clk rst_n start code4 code3 code2 code1 code0 fs fr ssp ssn srp srn
+Xdut vdd 0 vrefp_pin vrefn_pin clk rst_n start code4 code3 code2 code1 code0 fs fr ssp ssn srp srn
 + ds10 ds9 ds8 ds7 ds6 ds5 ds4 ds3 ds2 ds1 ds0
 + dr10 dr9 dr8 dr7 dr6 dr5 dr4 dr3 dr2 dr1 dr0 done busy readout
 Vforce_s fs fs_network 0

@@ -43,8 +43,17 @@ module readout_ctrl (
     localparam int PRESET_OFFSET    = 536;
     localparam int REFERENCE_TARGET = 85;    // RA at 83% of full scale, the trimmed middle
 
+    logic [1:0] reset_sync;
+    logic       reset_n;       // asserted with RST_N, released on CLK
+    logic       start_flag;
+    logic       start_clear_n;
+    logic [4:0] code_start;
+    logic [1:0] start_sync;
+    logic       clock_enable;
+    logic       clock_enable_latched;
+    logic       gated_clk;
+
     logic [5:0] cycle;
-    logic       start_q;
     logic       conv_request;
     logic [9:0] code_sa;
     logic [9:0] code_ra;
@@ -60,16 +69,65 @@ module readout_ctrl (
     logic [5:0] cycle_next;
     logic       launch;
 
+    // RESET SYNCHRONISER
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            reset_sync <= '0;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign reset_n = reset_sync[1];
+
+    // START CAPTURE
+    // START clocks its own flag, so a pulse shorter than a CLK period is kept. The
+    // flag is held clear under reset and while BUSY, which drops an edge that
+    // comes during a measurement.
+    assign start_clear_n = rst_n && !busy;
+
+    always_ff @(posedge start or negedge start_clear_n) begin
+        if (!start_clear_n)
+            start_flag <= 1'b0;
+        else
+            start_flag <= 1'b1;
+    end
+
+    // CODE is held from the edge that sets the flag until the sequencer has taken
+    // it, so a second edge before the launch cannot change it under the launch.
+    always_ff @(posedge start) begin
+        if (!start_flag)
+            code_start <= code;
+    end
+
+    // START SYNCHRONISER
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            start_sync <= '0;
+        else
+            start_sync <= {start_sync[0], start_flag};
+    end
+
+    // CLOCK GATE
+    // The enable is latched while CLK is low, so the gated clock cannot glitch.
+    // Only the synchronisers and this latch see CLK while idle.
+    assign clock_enable = start_sync[1] || busy;
+
+    always_latch begin
+        if (!clk)
+            clock_enable_latched = clock_enable;
+    end
+
+    assign gated_clk = clk && clock_enable_latched;
+
     assign cycle_next = cycle + 6'd1;
-    assign launch     = start && !start_q && !busy;
+    assign launch     = start_sync[1] && !busy;
 
     // SB reads the complement of SA about mid-scale
     assign sensor_preset = 12'(1024 + PRESET_OFFSET) - {2'b00, code_sa};
 
     // SEQUENCER
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            start_q      <= 1'b1;
+    always_ff @(posedge gated_clk or negedge reset_n) begin
+        if (!reset_n) begin
             busy         <= 1'b0;
             done         <= 1'b0;
             cycle        <= '0;
@@ -86,78 +144,74 @@ module readout_ctrl (
             code_rb      <= '0;
             ds           <= '0;
             dr           <= '0;
-        end else begin
-            start_q <= start;
+        end else if (launch) begin
+            busy   <= 1'b1;
+            done   <= 1'b0;
+            cycle  <= '0;
+            en     <= 1'b1;
+            phase  <= 1'b0;
+            sel    <= 1'b0;
+            track  <= 1'b1;
+            code_q <= code_start;
+        end else if (busy) begin
+            cycle <= cycle_next;
 
-            if (launch) begin
-                busy   <= 1'b1;
-                done   <= 1'b0;
-                cycle  <= '0;
-                en     <= 1'b1;
-                phase  <= 1'b0;
-                sel    <= 1'b0;
-                track  <= 1'b1;
-                code_q <= code;
-            end else if (busy) begin
-                cycle <= cycle_next;
+            case (int'(cycle_next))
+                SAMPLE_SA: begin
+                    track        <= 1'b0;
+                    conv_request <= 1'b1;
+                    preset_armed <= 1'b1;
+                    preset_code  <= 10'(REFERENCE_TARGET + PRESET_OFFSET);
+                end
 
-                case (int'(cycle_next))
-                    SAMPLE_SA: begin
-                        track        <= 1'b0;
-                        conv_request <= 1'b1;
-                        preset_armed <= 1'b1;
-                        preset_code  <= 10'(REFERENCE_TARGET + PRESET_OFFSET);
-                    end
+                SAMPLE_RB: begin
+                    track        <= 1'b0;
+                    conv_request <= 1'b1;
+                    preset_armed <= 1'b1;
+                    preset_code  <= sensor_preset[11:10] != 2'b00 ? 10'h3ff : sensor_preset[9:0];
+                end
 
-                    SAMPLE_RB: begin
-                        track        <= 1'b0;
-                        conv_request <= 1'b1;
-                        preset_armed <= 1'b1;
-                        preset_code  <= sensor_preset[11:10] != 2'b00 ? 10'h3ff : sensor_preset[9:0];
-                    end
+                SAMPLE_RA, SAMPLE_SB: begin
+                    track        <= 1'b0;
+                    conv_request <= 1'b1;
+                end
 
-                    SAMPLE_RA, SAMPLE_SB: begin
-                        track        <= 1'b0;
-                        conv_request <= 1'b1;
-                    end
+                MUX_REF: begin
+                    code_sa      <= sar;
+                    conv_request <= 1'b0;
+                    preset_armed <= 1'b0;
+                    sel          <= 1'b1;
+                    track        <= 1'b1;
+                end
 
-                    MUX_REF: begin
-                        code_sa      <= sar;
-                        conv_request <= 1'b0;
-                        preset_armed <= 1'b0;
-                        sel          <= 1'b1;
-                        track        <= 1'b1;
-                    end
+                TRACK_REF: begin
+                    code_ra      <= sar;
+                    conv_request <= 1'b0;
+                    track        <= 1'b1;
+                end
 
-                    TRACK_REF: begin
-                        code_ra      <= sar;
-                        conv_request <= 1'b0;
-                        track        <= 1'b1;
-                    end
+                PHASE_B: phase <= 1'b1;
 
-                    PHASE_B: phase <= 1'b1;
+                MUX_SENSOR: begin
+                    code_rb      <= sar;
+                    conv_request <= 1'b0;
+                    preset_armed <= 1'b0;
+                    sel          <= 1'b0;
+                    track        <= 1'b1;
+                end
 
-                    MUX_SENSOR: begin
-                        code_rb      <= sar;
-                        conv_request <= 1'b0;
-                        preset_armed <= 1'b0;
-                        sel          <= 1'b0;
-                        track        <= 1'b1;
-                    end
+                LAST: begin
+                    ds           <= {1'b0, code_sa} - {1'b0, sar};
+                    dr           <= {1'b0, code_rb} - {1'b0, code_ra};
+                    conv_request <= 1'b0;
+                    en           <= 1'b0;
+                    phase        <= 1'b0;
+                    busy         <= 1'b0;
+                    done         <= 1'b1;
+                end
 
-                    LAST: begin
-                        ds           <= {1'b0, code_sa} - {1'b0, sar};
-                        dr           <= {1'b0, code_rb} - {1'b0, code_ra};
-                        conv_request <= 1'b0;
-                        en           <= 1'b0;
-                        phase        <= 1'b0;
-                        busy         <= 1'b0;
-                        done         <= 1'b1;
-                    end
-
-                    default: ;
-                endcase
-            end
+                default: ;
+            endcase
         end
     end
 

@@ -4,6 +4,7 @@
 module start_cases;
 
     localparam int MEASUREMENT_CYCLES = 46;
+    localparam int START_LATENCY = 3;     // CLK edges from START to the enable
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
@@ -48,7 +49,7 @@ module start_cases;
     task automatic check(input bit condition, input string what);
         if (!condition) begin
             failures++;
-            $display("FAIL at %0t ns: %s", $time, what);
+            $display("FAIL at %0t: %s", $time, what);
         end
     endtask
 
@@ -57,6 +58,8 @@ module start_cases;
     endtask
 
     initial begin
+        $timeformat(-9, 0, " ns", 0);
+
         // RESET
         cycles(3);
         check(!en && !busy && !done && !phase, "outputs idle in reset");
@@ -82,7 +85,7 @@ module start_cases;
         #100 start = 1'b1;
         cycles(1);
         #100 start = 1'b0;
-        cycles(MEASUREMENT_CYCLES - 10);
+        cycles(MEASUREMENT_CYCLES - 10 + START_LATENCY - 1);
         check(!busy && done, "pulse while BUSY neither restarted nor stretched the measurement");
         check(enables == 2, $sformatf("%0d measurements after a pulse while BUSY", enables));
         cycles(MEASUREMENT_CYCLES);
@@ -119,7 +122,7 @@ module start_cases;
         #100 start = 1'b1;
         cycles(2);
         #100 start = 1'b0;
-        cycles(30);
+        cycles(30 + START_LATENCY - 1);
         check(busy && en && phase, "reset case reaches phase B");
         #100 rst_n = 1'b0;
         #10 check(!en && !busy && !done && !phase, "RST_N low stops at once");

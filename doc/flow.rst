@@ -1,0 +1,135 @@
+Logic flow
+==========
+
+The logic of the macro (``readout_ctrl`` in rtl/readout_ctrl.sv) is placed and routed by the
+kit's stock OpenROAD-flow-scripts on the platform ihp-sg13g2. The project keeps only the
+design configuration, the constraints and a short runner under flow/. Nothing of the flow is
+copied in, and every result, log, object and report lands under build/flow.
+
+Running it
+----------
+
+``python3 -m flow`` (or ``make flow``) empties build/flow, runs the flow to its final stage,
+runs the platform's KLayout deck (sg13g2_minimal, not the kit's full deck) on the GDS, times
+the routed design at each corner and prints its figures. It exits non-zero and prints no figure
+when a step fails or a report is missing or unreadable. Under signoff it is the command bench
+``flow``.
+
+======================  ====================================================================
+Figure                  Taken from
+======================  ====================================================================
+``violations``          the detailed router's last count and its last antenna check
+                        (5_2_route.log), and KLayout's DRC markers (6_drc.lyrdb) other than
+                        the density rules
+``worst_slack_ns``      the worst of setup and hold at both corners (report_worst_slack)
+``derate_pct``          the early and late derates as the timer holds them (write_sdc)
+``density_markers``     KLayout's markers of the global density and coverage rules
+======================  ====================================================================
+
+The global density and coverage rules of the kit's deck (Activ, GatPoly, Metal1 to Metal5,
+TopMetal1 and TopMetal2) hold for a finished chip after its fill. A block of some
+170 um on a side fails all of them before fill, so they are printed apart and are not counted
+as violations. Every other rule of the deck is counted.
+
+Floorplan
+---------
+
+The core is sized from the cells at 55% utilization, with the platform's default margin of
+17.5 um for its supply ring on TopMetal1 and TopMetal2. Placement density is 0.7. The routing
+tracks sit at 0.48 um in x and 0.42 um in y on Metal1 to Metal5, on the cells' own grid, and
+the global router's layer adjustment is 0.3. Fill holds no decap cells.
+
+Synthesis reads the SystemVerilog with the slang frontend built into Yosys. The clock gate of
+the sequencer is a latch and an AND gate in the RTL, which map to ``sg13g2_dllrq_1`` and
+``sg13g2_and2_1``, because the platform's don't-use list holds the kit's clock-gating cells.
+
+Constraints
+-----------
+
+flow/readout_ctrl.sdc holds three clocks.
+
+=========  =======  ==============================================================================
+Clock      Period   Registers
+=========  =======  ==============================================================================
+``clk``    1000 ns  reset and START synchronisers, the clock-gate latch and, through the gate, the sequencer
+``ready``  50 ns    the SAR register; its fastest pace in the ADC is one decision in about 70 ns
+``start``  1000 ns  the START flag and the CODE register that it loads
+=========  =======  ==============================================================================
+
+Every input is driven by ``sg13g2_buf_4`` and every output carries 10 fF.
+
+=====================================  ========================================================
+Port                                   Constraint
+=====================================  ========================================================
+COMP                                   input on ``ready``, 45 ns late at most, held 1 ns
+DAC bits, CONV, PRESET                 output on ``ready``, 45 ns, which leaves 5 ns from READY
+EN, PHASE, SEL, TRACK, CODE_Q, DS, DR  output on ``clk``, 500 ns
+DONE, BUSY
+CODE                                   input on ``start``, 500 ns late at most, held 10 ns
+RST_N                                  false path; it asserts at any time and its release
+                                       reaches the sequencer through a two-flop synchroniser
+=====================================  ========================================================
+
+The crossings between the clocks carry no hold check and a bound on their delay, set with
+``set_max_delay -ignore_clock_latency``: 50 ns between ``clk`` and ``ready`` both ways, and
+500 ns between ``clk`` and ``start`` both ways. The sequencer reads the SAR code a cycle after
+its conversion ends and clears the SAR register while READY is still. The START flag enters
+``clk`` through the two-flop synchroniser, and the CODE register holds still until the launch
+takes it.
+
+Corners and derate
+------------------
+
+The flow repairs the slow and fast corners together (``CORNERS = slow fast``) with setup and
+hold margins of 0.1 ns. Sign-off timing is a session of its own for each corner
+(flow/timing.tcl), with only that corner's Liberty loaded, on the routed database and the
+flow's parasitics (6_final.spef), with every clock propagated.
+
+======  ===================================  =========================================
+Corner  Liberty                              Parasitics
+======  ===================================  =========================================
+slow    sg13g2_stdcell_slow_1p08V_125C       OpenRCX with the platform's rules, nominal
+fast    sg13g2_stdcell_fast_1p32V_m40C       the same extraction
+======  ===================================  =========================================
+
+The SDC derates every cell and net delay by 5%, early and late (``set_timing_derate -early
+0.95`` and ``-late 1.05``), so the flow repairs against the same derate that the timing reads.
+The extraction has one RC corner, so the slow corner is not timed with maximum RC nor the fast
+one with minimum RC.
+
+Results
+-------
+
+The figures below come from ``signoff sim signoff/readout.toml flow --out build/flow_sim``,
+which ran the flow afresh in build/flow on the RTL with the clock gate and the START and reset
+synchronisers. The run took 232 s of wall time and 284 s of CPU time (user and system,
+``/usr/bin/time``), of which detailed routing took 142 s. Earlier runs of
+``python3 -m flow`` on the same RTL and configuration read the same figures.
+
+=======================================  ==================================================
+Item                                     Result
+=======================================  ==================================================
+die                                      172.8 um x 172.8 um
+cells (no fill)                          720, of them 113 registers and latches
+cell area                                11405 um2, 61% of the core
+routing violations                       0 (the router's last count)
+antenna violations                       0
+KLayout DRC, rules                       0
+KLayout DRC, density and coverage        15 (printed as ``density_markers``)
+``violations``                           0
+``derate_pct``                           5
+=======================================  ==================================================
+
+======  ===========  =====================================  ==========  ==============================
+Corner  Setup slack  Worst setup path                       Hold slack  Worst hold path
+======  ===========  =====================================  ==========  ==============================
+slow    3.404 ns     ``converted`` to ``dac[8]`` (READY)    0.275 ns    ``reset_sync[0]`` to ``[1]``
+fast    4.334 ns     ``converted`` to ``dac[8]`` (READY)    0.117 ns    ``reset_sync[0]`` to ``[1]``
+======  ===========  =====================================  ==========  ==============================
+
+``worst_slack_ns`` is therefore 0.117 ns. The path from READY through the SAR register to the
+DAC bits is reported in sta_slow.ready_dac.rpt and sta_fast.ready_dac.rpt under the flow's
+reports. Its longest branch starts at the register bit ``converted``, which switches the
+preset mux of every DAC bit, and arrives 1.596 ns after READY at the slow corner and 0.666 ns
+at the fast one, against the 5 ns that the constraints allow. check_setup reports no
+unclocked register and no unconstrained endpoint at either corner.

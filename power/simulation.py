@@ -1,0 +1,75 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+COSIM = ROOT / "build" / "cosim" / "readout_ctrl.vvp"
+COSIM_LINK = "readout_ctrl.vvp"
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
+FAILED_MEASURE = re.compile(r"^\s*(?:Error: measure\s+(\S+)\s|meas\s+\w+\s+(\S+)\s.*failed)", re.I)
+
+
+class SimulationError(Exception):
+    pass
+
+
+def figures(log):
+    """Every 'name = value' line of an ngspice log, in order."""
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise SimulationError(f"unreadable figure: {line.strip()!r}") from None
+    return found
+
+
+def failed_measures(log):
+    names = set()
+    for match in map(FAILED_MEASURE.match, log.splitlines()):
+        if match:
+            names.add((match.group(1) or match.group(2)).lower())
+    return sorted(names)
+
+
+def deck(path, header, netlist, parameters, dropped=()):
+    """A bench deck with the run's header and cells ahead of its body, and PARAMETERS last.
+
+    Lines that include one of DROPPED are left out, because the run's cells replace them.
+    """
+    # ngspice lowercases the strings of sim_args, so the logic's view is reached
+    # through a link in the run folder rather than by a path that may hold capitals.
+    title, body = Path(path).read_text().split("\n", 1)
+    body = body.replace(f"$ROOT/{COSIM.relative_to(ROOT)}", f"./{COSIM_LINK}")
+    body = "\n".join(line for line in body.splitlines()
+                     if not any(line.startswith(".include") and name in line for name in dropped))
+    body = body.replace("$ROOT", str(ROOT))
+    body = re.sub(r"^\.end\s*$", "", body, flags=re.MULTILINE)
+    lines = [title, f".include {header}", f".include {netlist}", body]
+    if parameters:
+        lines.append(".param " + " ".join(f"{name}={value}" for name, value in parameters.items()))
+    return "\n".join(lines) + "\n.end\n"
+
+
+def simulate(folder, text, may_fail=()):
+    """Runs one deck in FOLDER and returns its figures; any failure raises SimulationError."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    link = folder / COSIM_LINK
+    if not link.is_symlink():
+        link.symlink_to(COSIM)
+    (folder / "run.sp").write_text(text)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited with {result.returncode} in {folder}")
+    unexpected = [name for name in failed_measures(log) if name not in may_fail]
+    if unexpected:
+        raise SimulationError(f"failed measures {', '.join(unexpected)} in {folder}")
+    return figures(log)
