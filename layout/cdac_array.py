@@ -1,8 +1,16 @@
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
 sys.path += [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
+
+# The kit's PCell library writes its preprocessed modules under fixed names in the temporary
+# folder and deletes them, so two builds at once delete each other's. Each run takes its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="cdac_array_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 import klayout.db as db
 import sg13g2_pycell_lib  # registers the SG13_dev PCells
