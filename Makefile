@@ -173,3 +173,12 @@ flow:
 
 power-netlist:
 	$(PYTHON) -m power netlist
+
+# DATASHEET PLOTS
+# The excitation's start-up and the waveforms of one measurement at tt, drawn into doc/ by
+# benches/plots/draw.py, which needs matplotlib.
+.PHONY: plots
+
+plots: cosim cdac-layout
+	$(SIGNOFF) sim benches/plots/plots.toml startup_waves measure_waves --corner tt --out build/plots
+	$(PYTHON) benches/plots/draw.py build/plots/spec doc

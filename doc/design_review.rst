@@ -34,7 +34,8 @@ Findings
      - blocks ratio rows in the worst case
      - Budget line of 0.23% FS; the trim takes the highest code at or below
        90% of full scale.
-     - ``ratio`` at every corner; the model is not built yet.
+     - ``ratio`` at every corner; ``make model-ratio`` splits the error
+       into its terms.
    * - 3
      - Kick-back of the arrays after a change of pair and 1 us of tracking
        left 0.1 to 0.2% FS at slow_cold.
@@ -78,14 +79,16 @@ Findings
      - START is taken on a rising edge while idle and ignored while BUSY;
        RST_N returns to idle with the excitation off and both force pins
        grounded; DS, DR and DONE hold until the next START.
-     - ``make start-cases`` (three cases in Icarus); ``measure`` prints
+     - ``make start-cases`` (three cases in Icarus) and the ``logic`` bench
+       (START while BUSY, RST_N in every cycle); ``measure`` prints
        ``measurements`` with START held high (row ``start_held_high``).
    * - 9
      - Noise and CDAC mismatch of one reading reach no budget.
      - erodes the margin of one reading
      - At least 1.5 pF sampling capacitance per side; the comparator's
        share cut to 0.5 LSB.
-     - ``comparator`` prints ``noise_mv_rms``; the model is not built yet.
+     - ``model`` prints ``noise_lsb`` (row ``conversion_noise``);
+       ``make model-mismatch`` and ``make model-averaging``.
    * - 10
      - Fifty whole-circuit runs of 4 CPU-minutes miss the 30-minute aim of
        CI.
@@ -106,14 +109,15 @@ Findings
      - The array is drawn and extracted; ``measure``, ``ratio``, ``zero`` and
        ``standby`` run the extracted array, and signoff/cdac.toml holds the
        project row ``systematic_inl`` (0.25 LSB).
-     - ``signoff run signoff/cdac.toml``; the model is not built yet.
+     - ``signoff run signoff/cdac.toml``; ``make model-linearity``.
    * - R3
      - No run covers the timing from the comparator's ready edge through the
        routed SAR register to the DAC.
      - may give wrong bits in the routed logic
-     - COMP is held by the comparator until the next strobe. The routed
-       logic and its constraints are not built yet.
-     - Not built yet, listed in signoff/pending.
+     - COMP is held by the comparator until the next strobe. READY is
+       constrained as the SAR register's clock in the flow.
+     - ``flow`` reports the path from READY through the register to the DAC
+       bits at the slow and fast corners (doc/flow.rst).
    * - R4
      - The trim detected clipping from RA and RB, which the macro does not
        output.

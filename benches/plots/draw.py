@@ -38,6 +38,7 @@ def measurement(runs, out):
     axes[0].plot(time, sensor_ua, label="into FS")
     axes[0].plot(time, reference_ua, label="into FR")
     axes[0].set_ylabel("force (uA)")
+    axes[0].set_ylim(-40, 40)    # the cable's discharge at each reversal reaches about 0.9 mA
     axes[0].legend(fontsize=8, loc="upper right")
 
     axes[1].plot(time, sensor_mv, label="SSP - SSN")
@@ -47,7 +48,6 @@ def measurement(runs, out):
 
     axes[2].plot(time, top_p, label="positive top plate")
     axes[2].plot(time, top_n, label="negative top plate")
-    axes[2].plot(time, 0.1 * track + 1.0, color="grey", linewidth=0.8, label="TRACK")
     axes[2].set_ylabel("V")
     axes[2].set_xlabel("time (us)")
     axes[2].legend(fontsize=8, loc="upper right")

@@ -29,30 +29,41 @@ the quotient. Between measurements every block is off.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/readout.toml` in the clean-clone `.ci/run`
-on commit 1bc8669: transistor-level SPICE of every analog block, with the logic under d_cosim,
-on the schematic except the CDAC array, which runs as extracted from its layout in every
-whole-circuit bench. The rows of the model, the logic's benches and the flow
-(conversion_noise, model_agreement, logic_bench, logic_reset, flow_routing, flow_slack and
-flow_derate) have no bench yet and stand in signoff/pending, as does the stretch row
-standby_current.
+The datasheet (doc/datasheet.md) describes the macro for its user. Every row of the
+specification at each corner, with the source of its figure and the run that made it:
 
-| Row | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| function_typical, ratio error at Rs = 0.5 Rref, CODE 16 | +-0.5% FS | +0.120 |  |  |
-| function, the same, every corner | +-0.5% FS | +0.120 | +0.211 | +0.253 |
-| measurement_time, enable to last code | 50 us | 45.61 | 45.76 | 45.50 |
-| average_power, 1 kS/s, logic left out | 4.5 uW | 2.48 |  |  |
-| reference_settling, 10 us after EN | 1% | 0.0044 | 0.0125 | 0.0024 |
-| reference_startup, after a 100 us supply ramp | 1% | 0.00000 | 0.00005 | 0.00000 |
-| ratio_error_0p1, trimmed code | +-0.5% FS | +0.120 | +0.086 | -0.022 |
-| ratio_error_0p5, trimmed code | +-0.5% FS | +0.218 | +0.123 | +0.219 |
-| ratio_error_1p0, trimmed code | +-0.5% FS | +0.000 | -0.123 | -0.109 |
-| zero_offset, Rs = 0, ten mismatch samples at tt | +-2 LSB | -1 to 0 (10 samples) | | |
-| trim_landing, five mismatch samples at tt | 75 to 90% FS | 86.523 to 89.941 (5 samples) | | |
-| standby_current at 105 C, tt (stretch, unmet) | 20 nA | 6671 | | |
+- CI: `signoff run signoff/readout.toml` in the clean-clone `.ci/run` on commit 1bc8669.
+- Model: `signoff sim signoff/readout.toml model --corner X`.
+- Logic: `signoff sim signoff/readout.toml logic`; flow: `signoff sim signoff/readout.toml flow`.
+- Standby: `signoff sim signoff/readout.toml standby --corner tt` (at 105 C).
 
-The project's own rows hold budgets of the design:
+| Row | Limit | tt | slow_cold | fast_hot | Source | Run |
+|---|---|---|---|---|---|---|
+| reference_settling, 10 us after EN | 1% | 0.004 | 0.013 | 0.002 | schematic | CI |
+| reference_startup, after a 100 us supply ramp | 1% | 0.000 | 0.000 | 0.000 | schematic | CI |
+| function_typical, ratio error, Rs = 0.5 Rref, code 16 | +-0.5% FS | +0.120 | | | extracted array | CI |
+| function, the same at every corner | +-0.5% FS | +0.120 | +0.211 | +0.253 | extracted array | CI |
+| measurement_time, enable to last code | 50 us | 45.61 | 45.76 | 45.50 | extracted array | CI |
+| ratio_error_0p1, trimmed code | +-0.5% FS | +0.120 | +0.086 | -0.022 | extracted array | CI |
+| ratio_error_0p5, trimmed code | +-0.5% FS | +0.218 | +0.123 | +0.219 | extracted array | CI |
+| ratio_error_1p0, trimmed code | +-0.5% FS | 0.000 | -0.123 | -0.109 | extracted array | CI |
+| zero_offset, Rs = 0, ten mismatch samples | +-2 LSB | -1 to 0 | | | extracted array | CI |
+| trim_landing, five mismatch samples | 75 to 90% FS | 86.5 to 89.9 | | | extracted array | CI |
+| conversion_noise, estimate from .noise | 1 LSB rms | 0.313 | 0.303 | 0.330 | model | Model |
+| model_agreement, model DS minus transistors | +-2 LSB | +1 | | | model, extracted array | Model |
+| average_power at 1 kS/s | 4.5 uW | POWER_TT | | | POWER_SOURCE | POWER_RUN |
+| logic_bench, failed checks | 0 | 0 of 312066 | | | logic (RTL) | Logic |
+| logic_reset, unknown outputs after reset | 0 | 0 | | | logic (RTL) | Logic |
+| flow_routing, violations | 0 | 0 | | | logic (routed) | Flow |
+| flow_slack, worst of setup and hold at slow and fast | 0 ns or more | +0.117 | | | logic (routed) | Flow |
+| flow_derate, on-chip variation | 5% or more | 5 | | | logic (routed) | Flow |
+| standby_current at 105 C (stretch) | 20 nA | 2452, unmet | | | schematic and routed cells | Standby |
+
+"Extracted array" is every analog block as its schematic with the CDAC array extracted from
+its layout; "model" is the error-and-noise model (doc/model.rst); "logic" is the RTL in
+Icarus or the routed cells (doc/logic.rst, doc/flow.rst, doc/power.rst).
+
+The project's own rows hold budgets of the design (CI, on commit 1bc8669):
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -103,7 +114,7 @@ netlist rules (junction areas, wire loads) are in doc/netlist_rules.rst.
 | `comparator` | static preamplifier, StrongARM latch, holding latch and ready |
 | `sar_timer` | asynchronous bit clock with an RC delay for DAC settling |
 | `inverter` | pin receivers and the drivers of the logic's outputs |
-| `readout_ctrl` | `rtl/readout_ctrl.sv`: sequencer and asynchronous SAR register; runs under d_cosim with Icarus in the benches |
+| `readout_ctrl` | `rtl/readout_ctrl.sv`: sequencer with its own clock gate, START capture and synchronisers, and the asynchronous SAR register; runs under d_cosim with Icarus in the whole-circuit benches and is routed by the kit's OpenROAD flow (doc/logic.rst, doc/flow.rst) |
 
 ### Measurement sequence
 
@@ -124,7 +135,8 @@ Every step counts 1 us cycles of CLK from the enable.
 The sample instants are symmetric (24 + 45 = 27 + 42), so a linear drift of the excitation
 cancels in the ratio. Before each change of pair the arrays are charged from the ADC references
 to the code that the new pair is expected to read, so that they draw little charge from the
-sense pins (doc/array_presets.rst). START is taken on a rising edge while idle and is ignored while BUSY.
+sense pins (doc/array_presets.rst). START is captured by its own rising edge while idle and is ignored while BUSY,
+and the enable follows on the third rising edge of CLK (doc/logic.rst).
 RST_N low stops a measurement at once, turns the excitation off and grounds both force pins.
 DS, DR and DONE hold until the next START.
 
@@ -137,7 +149,7 @@ DS, DR and DONE hold until the next START.
 | CLK | in | 1 MHz |
 | RST_N | in | asynchronous reset, active low |
 | START | in | a rising edge starts one measurement |
-| CODE[4:0] | in | excitation code, sampled at START; untrimmed default 16 |
+| CODE[4:0] | in | excitation code, captured at the START edge; untrimmed default 16 |
 | FS, FR | analog out | force pins of the sensor and of the reference |
 | SSP, SSN, SRP, SRN | analog in | Kelvin sense pins |
 | DS[10:0], DR[10:0] | out | differences, two's complement, valid while DONE is high |
@@ -160,10 +172,13 @@ landing lies at 75 to 90% of full scale. It uses only DR, which the macro output
 | `startup` | reference, idac and hbridge into the bench network, from EN and from a slow supply ramp |
 | `measure` | the whole circuit with the bench network at Rs = 0.5 Rref, CODE = 16, START held high |
 | `zero` | the same at Rs = 0 |
-| `standby` | the whole macro idle |
+| `standby` | the whole macro idle, with the routed logic as the kit's cells at transistor level beside it (command bench, doc/power.rst) |
 | `ratio` | the trim search, then Rs = 0.1, 0.5 and 1.0 Rref (command bench) |
 | `trim` | the trim search alone, on mismatch samples (command bench) |
 | `excitation`, `switches`, `sampling`, `comparator`, `sar_timer` | block benches with the project's own rows |
+| `model` | the error-and-noise model from its own block runs, and at tt one whole-circuit measurement for the agreement (command bench, doc/model.rst) |
+| `logic` | the logic's self-checking testbench and reset test in Icarus (command bench, one run) |
+| `flow` | the logic through the kit's OpenROAD flow, timed at the slow and fast corners with a 5% derate (command bench, one run) |
 
 signoff/cdac.toml, of kind analog, judges the drawn array with its own bench `weights`. The
 measure bench also drives an unloaded replica of the bench network with copies of both force
@@ -177,6 +192,9 @@ Longer runs outside CI, whose results are recorded in doc/:
 | `make crossings` | each block's shortest bench at 17 crossings of process, supply, temperature and passives | doc/crossings.rst |
 | `make options` | the measure bench at every corner with the chosen solver options and with reltol=3e-4 | doc/simulation_options.rst |
 | `make trim-fast-hot` | the trim at fast_hot on five mismatch samples | doc/trim.rst |
+| `make model-records` | the model's linearity, ratio over Rs, averaging and mismatch records, and their plots | doc/model.rst |
+| `make plots` | the waveforms of the datasheet (needs matplotlib) | doc/datasheet.md |
+| `make logic-synth` | a generic Yosys synthesis that allows no latch but the clock gate's | doc/logic.rst |
 | `make open-short` | the whole circuit with the sensor open and shorted | below, and in its own output |
 
 With the sensor open (Rs = 1 GOhm) a measurement reads DS = 1023, clipped, and DR = 133,
@@ -196,6 +214,10 @@ otherwise idle 8-core machine, one took 533 CPU-seconds at tt and 575 at slow_co
 miss the targets of 210 and 300 CPU-seconds (pending row cpu_budget): the solver needs
 reltol=1e-4, trtol=1 and 0.5 ns steps through every conversion to finish on every corner and
 mismatch sample (doc/simulation_options.rst, doc/failures/solver_strobe_step.rst).
+
+The benches added beside it cost, in CPU-seconds of one `signoff sim` run: model 731 at tt
+(all but about 50 of it the whole-circuit measurement of the agreement row) and about 60 at
+slow_cold and fast_hot, flow 284, standby with the routed logic 318, logic 2.
 
 The whole `.ci/run` on a clean clone with an empty HOME took 4941 s (82 min) on 8 cores, on
 commit 1bc8669, while four to six other simulations shared the machine; the last run on an
