@@ -7,6 +7,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+GENERATOR = {"Software": "benches/plots/draw.py (make plots)"}
+
 
 def columns(path, count):
     """Time and COUNT signals of a wrdata file written with wr_singlescale."""
@@ -26,7 +28,7 @@ def startup(runs, out):
     axis.grid(alpha=0.3)
     axis.set_title("Excitation after enable at 2 us (startup_waves, tt)", fontsize=9)
     figure.tight_layout()
-    figure.savefig(out / "startup.png")
+    figure.savefig(out / "startup.png", metadata=GENERATOR)
 
 
 def measurement(runs, out):
@@ -56,7 +58,7 @@ def measurement(runs, out):
         axis.grid(alpha=0.3)
     axes[0].set_title("One measurement at Rs = 0.5 Rref, code 16 (measure_waves, tt)", fontsize=9)
     figure.tight_layout()
-    figure.savefig(out / "measurement.png")
+    figure.savefig(out / "measurement.png", metadata=GENERATOR)
 
 
 def main():
