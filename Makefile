@@ -39,7 +39,7 @@ doc/cdac_layout.png: layout/cdac_array.py
 # One measurement of the whole circuit at the typical corner, on the extracted array.
 measure: cosim cdac-layout
 	$(SIGNOFF) sim $(CONFIG) measure --corner tt --out build/measure
-	@grep -E '^(ds|dr|ratio|ratio_error_pct|time_us) = ' build/measure/spec/measure/tt/run.log || \
+	@grep -E '^(ds|dr|ratio|ratio_error_pct|time_us) = ' build/measure/spec/measure/tt/command.log || \
 	    { echo "measure: no DS, DR or ratio in the output"; exit 1; }
 
 # TESTS

@@ -1,8 +1,8 @@
 import math
-import os
 import re
-import subprocess
 from pathlib import Path
+
+from trim.measurement import ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -54,16 +54,9 @@ def deck(name, header, netlist, parameters=None):
 
 def run(name, folder, header, netlist, names, parameters=None):
     """Runs deck NAME in FOLDER/NAME and returns its figures NAMES."""
-    folder = Path(folder) / name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck(name, header, netlist, parameters))
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited with {result.returncode} on deck {name}")
+    code, log = ngspice(Path(folder) / name, deck(name, header, netlist, parameters))
+    if code != 0:
+        raise SimulationError(f"ngspice exited with {code} on deck {name}")
     failure = FAILURE.search(log)
     if failure:
         raise SimulationError(f"deck {name}: {failure.group(0)!r} in the simulator output")

@@ -17,7 +17,8 @@ def differences(chosen, loose):
 
 
 def run_log(folder, corner):
-    log = Path(folder) / "spec" / "measure" / corner / "run.log"
+    # The measure bench is a command bench, whose figures are in its command log.
+    log = Path(folder) / "spec" / "measure" / corner / "command.log"
     if not log.is_file():
         raise SimulationError(f"no run log in {log.parent}")
     return log.read_text()

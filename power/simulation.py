@@ -1,7 +1,7 @@
-import os
 import re
-import subprocess
 from pathlib import Path
+
+from trim.measurement import ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 COSIM = ROOT / "build" / "cosim" / "readout_ctrl.vvp"
@@ -54,22 +54,22 @@ def deck(path, header, netlist, parameters, dropped=()):
     return "\n".join(lines) + "\n.end\n"
 
 
-def simulate(folder, text, may_fail=()):
-    """Runs one deck in FOLDER and returns its figures; any failure raises SimulationError."""
+def run(folder, text, may_fail=()):
+    """Runs one deck in FOLDER and returns its log; any failure raises SimulationError."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     link = folder / COSIM_LINK
     if not link.is_symlink():
         link.symlink_to(COSIM)
-    (folder / "run.sp").write_text(text)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited with {result.returncode} in {folder}")
+    code, log = ngspice(folder, text)
+    if code != 0:
+        raise SimulationError(f"ngspice exited with {code} in {folder}")
     unexpected = [name for name in failed_measures(log) if name not in may_fail]
     if unexpected:
         raise SimulationError(f"failed measures {', '.join(unexpected)} in {folder}")
-    return figures(log)
+    return log
+
+
+def simulate(folder, text, may_fail=()):
+    """Runs one deck in FOLDER and returns its figures."""
+    return figures(run(folder, text, may_fail))

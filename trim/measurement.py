@@ -42,6 +42,19 @@ def deck(header, netlist, parameters):
             f".param {overrides}\n.end\n")
 
 
+def ngspice(folder, text):
+    """Runs the deck TEXT as FOLDER/run.sp on one thread; returns the exit code and the log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(text)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    return result.returncode, log
+
+
 def measure(folder, header, netlist, **parameters):
     """One whole-circuit measurement in FOLDER; returns its DS and DR."""
     folder = Path(folder)
@@ -49,13 +62,8 @@ def measure(folder, header, netlist, **parameters):
     link = folder / COSIM_LINK
     if not link.is_symlink():
         link.symlink_to(COSIM)
-    (folder / "run.sp").write_text(deck(header, netlist, parameters))
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited with {result.returncode} in {folder}")
+    code, log = ngspice(folder, deck(header, netlist, parameters))
+    if code != 0:
+        raise SimulationError(f"ngspice exited with {code} in {folder}")
     values = figures(log, ["ds", "dr"])
     return int(values["ds"]), int(values["dr"])

@@ -35,6 +35,7 @@ specification at each corner, with the source of its figure and the run that mad
 - CI: `signoff run signoff/readout.toml` in the clean-clone `.ci/run` on commit 1bc8669.
 - Model: `signoff sim signoff/readout.toml model --corner X`.
 - Logic: `signoff sim signoff/readout.toml logic`; flow: `signoff sim signoff/readout.toml flow`.
+- Measure: `signoff sim signoff/readout.toml measure --corner tt`.
 - Standby: `signoff sim signoff/readout.toml standby --corner tt` (at 105 C).
 
 | Row | Limit | tt | slow_cold | fast_hot | Source | Run |
@@ -51,7 +52,7 @@ specification at each corner, with the source of its figure and the run that mad
 | trim_landing, five mismatch samples | 75 to 90% FS | 86.5 to 89.9 | | | extracted array | CI |
 | conversion_noise, estimate from .noise | 1 LSB rms | 0.313 | 0.303 | 0.330 | model | Model |
 | model_agreement, model DS minus transistors | +-2 LSB | +1 | | | model, extracted array | Model |
-| average_power at 1 kS/s | 4.5 uW | POWER_TT | | | POWER_SOURCE | POWER_RUN |
+| average_power at 1 kS/s, analog 2.08 and logic 0.96 | 4.5 uW | 3.04 | | | extracted array; logic from transistor-level cell energies and gate-level activity | Measure |
 | logic_bench, failed checks | 0 | 0 of 312066 | | | logic (RTL) | Logic |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic (RTL) | Logic |
 | flow_routing, violations | 0 | 0 | | | logic (routed) | Flow |
@@ -170,7 +171,7 @@ landing lies at 75 to 90% of full scale. It uses only DR, which the macro output
 | Bench | What it runs |
 |---|---|
 | `startup` | reference, idac and hbridge into the bench network, from EN and from a slow supply ramp |
-| `measure` | the whole circuit with the bench network at Rs = 0.5 Rref, CODE = 16, START held high |
+| `measure` | the whole circuit with the bench network at Rs = 0.5 Rref, CODE = 16, START held high, and the logic's energy of the same measurement from its routed cells (command bench, doc/power.rst) |
 | `zero` | the same at Rs = 0 |
 | `standby` | the whole macro idle, with the routed logic as the kit's cells at transistor level beside it (command bench, doc/power.rst) |
 | `ratio` | the trim search, then Rs = 0.1, 0.5 and 1.0 Rref (command bench) |
@@ -215,9 +216,11 @@ miss the targets of 210 and 300 CPU-seconds (pending row cpu_budget): the solver
 reltol=1e-4, trtol=1 and 0.5 ns steps through every conversion to finish on every corner and
 mismatch sample (doc/simulation_options.rst, doc/failures/solver_strobe_step.rst).
 
-The benches added beside it cost, in CPU-seconds of one `signoff sim` run: model 731 at tt
-(all but about 50 of it the whole-circuit measurement of the agreement row) and about 60 at
-slow_cold and fast_hot, flow 284, standby with the routed logic 318, logic 2.
+The measure bench now also estimates the logic's energy from its routed cells beside the
+whole-circuit run, which adds about 280 CPU-seconds a corner (666 in all at tt). The benches
+added beside it cost, in CPU-seconds of one `signoff sim` run: model 731 at tt (all but about
+50 of it the whole-circuit measurement of the agreement row) and about 60 at slow_cold and
+fast_hot, flow 284, standby with the routed logic 318, logic 2.
 
 The whole `.ci/run` on a clean clone with an empty HOME took 4941 s (82 min) on 8 cores, on
 commit 1bc8669, while four to six other simulations shared the machine; the last run on an

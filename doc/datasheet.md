@@ -115,6 +115,7 @@ routed cells. Runs:
 - CI: `signoff run signoff/readout.toml` in the clean-clone `.ci/run` on commit 1bc8669.
 - Model: `signoff sim signoff/readout.toml model --corner X`.
 - Logic: `signoff sim signoff/readout.toml logic`; flow: `signoff sim signoff/readout.toml flow`.
+- Measure: `signoff sim signoff/readout.toml measure --corner tt`.
 - Standby: `signoff sim signoff/readout.toml standby --corner tt` (at 105 C).
 
 | Row | Limit | tt | slow_cold | fast_hot | Source | Run |
@@ -131,7 +132,7 @@ routed cells. Runs:
 | trim_landing, five mismatch samples | 75 to 90% FS | 86.5 to 89.9 | | | extracted array | CI |
 | conversion_noise, estimate from .noise | 1 LSB rms | 0.313 | 0.303 | 0.330 | model | Model |
 | model_agreement, model DS minus transistors | +-2 LSB | +1 | | | model, extracted array | Model |
-| average_power at 1 kS/s | 4.5 uW | POWER_TT | | | POWER_SOURCE | POWER_RUN |
+| average_power at 1 kS/s, analog 2.08 and logic 0.96 | 4.5 uW | 3.04 | | | extracted array; logic from transistor-level cell energies and gate-level activity | Measure |
 | logic_bench, failed checks | 0 | 0 of 312066 | | | logic (RTL) | Logic |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic (RTL) | Logic |
 | flow_routing, violations | 0 | 0 | | | logic (routed) | Flow |
@@ -163,7 +164,10 @@ corners:
 - The standby current at 105 C is 2452 nA against the stretch row's 20 nA. The routed logic
   draws 2281 nA of it, nearly all subthreshold leakage of its 7000 transistors, and the analog
   blocks 170 nA. Neither has a supply switch.
-- POWER_GAP
+- The logic's switching energy in average_power is an estimate from the transistor-level
+  energy of each cell type and the gate-level activity of the routed netlist over one
+  measurement. A transient of the whole logic at transistor level stopped with 'timestep too
+  small' at 15.5 us and would take about 40 CPU-minutes (doc/power.rst).
 - After a 0.3 V overload the comparator's next 1 LSB decision at slow_cold is wrong. The
   largest first residue of a conversion is about 0.135 V, which the comparator bench covers.
 - The comparator's band capacitor (cap_cmim, 3 um square) lies below the 7 um of the kit
