@@ -29,6 +29,8 @@ SUMS = {"measure": {"energy_nj": ("energy_nj", "logic_energy_nj"),
                     "idle_uw": ("idle_uw", "logic_idle_uw"),
                     "power_uw": ("power_uw", "logic_power_uw")},
         "standby": {"current_na": ("current_na", "logic_idle_na")}}
+# Corners where the measure bench adds the logic, those of the row average_power
+LOGIC_CORNERS = {"tt"}
 # Parameters of the whole-circuit decks that a run may set (signoff sim --at)
 PARAMETERS = ["rs", "rref", "code", "loose"]
 
@@ -119,13 +121,29 @@ def bench(task):
     folder, header, cells = signoff_run()
     parameters = {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in PARAMETERS
                   if f"SIGNOFF_{name.upper()}" in os.environ}
-    netlist = logic_netlist(folder)
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise SimulationError("SIGNOFF_CORNER is not set; run under signoff")
+    whole_text = deck(WHOLE_CIRCUIT[task], header, cells, parameters)
+    may_fail = ["t_second_enable"] if task == "measure" else []
+
+    # The logic's share is simulated where average_power is judged. Its idle run took more
+    # than 15 CPU-minutes at slow_cold, against about 4 at tt.
+    if task == "measure" and corner not in LOGIC_CORNERS:
+        whole = simulate(folder / "whole_circuit", whole_text, may_fail)
+        missing = [name for name in ANALOG[task] if name not in whole]
+        if missing:
+            raise SimulationError(f"no figure {', '.join(missing)} in the simulator output")
+        print(f"power: the logic's share is estimated at {', '.join(sorted(LOGIC_CORNERS))} "
+              f"alone, where average_power is judged, so {corner} prints the analog part only")
+        for name, value in whole.items():
+            print(f"{ANALOG[task].get(name, name)} = {value:g}")
+        return
 
     # The whole circuit and the logic run side by side, one thread each.
-    whole_text = deck(WHOLE_CIRCUIT[task], header, cells, parameters)
+    netlist = logic_netlist(folder)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        whole_run = pool.submit(simulate, folder / "whole_circuit", whole_text,
-                                ["t_second_enable"] if task == "measure" else [])
+        whole_run = pool.submit(simulate, folder / "whole_circuit", whole_text, may_fail)
         if task == "measure":
             logic_run = pool.submit(logic_estimate, folder, header, cells, netlist)
         else:

@@ -393,7 +393,7 @@ ESTIMATE = {"logic_transitions": 7000, "logic_active_us": 46, "logic_ds": 427, "
 class Bench(unittest.TestCase):
 
     def run_bench(self, task, logic_log="power_measure_logic.log", logic_status=0,
-                  whole_log="power_measure_whole.log", estimate=None):
+                  whole_log="power_measure_whole.log", estimate=None, corner="tt"):
         with tempfile.TemporaryDirectory() as folder:
             folder = Path(folder)
             (folder / "bin").mkdir()
@@ -403,6 +403,7 @@ class Bench(unittest.TestCase):
             environment = dict(PATH=f"{folder / 'bin'}:{os.environ['PATH']}",
                                SIGNOFF_DIR=str(folder / "run"), SIGNOFF_HEADER="header.spice",
                                SIGNOFF_NETLIST="cells.spice", SIGNOFF_VDD="1.2",
+                               SIGNOFF_CORNER=corner,
                                FAKE_WHOLE_LOG=str(CASES / whole_log),
                                FAKE_LOGIC_LOG=str(CASES / logic_log),
                                FAKE_LOGIC_STATUS=str(logic_status))
@@ -428,6 +429,15 @@ class Bench(unittest.TestCase):
         self.assertEqual(printed["logic_power_uw"], "0.15")
         self.assertEqual(printed["power_analog_uw"], "2.34")
         self.assertIn("not a transistor-level transient of the whole logic", text)
+
+    def test_other_corner_prints_the_analog_part_alone(self):
+        def unused(*_):
+            raise AssertionError("the logic estimate ran at slow_cold")
+        printed = self.printed(self.run_bench("measure", corner="slow_cold", estimate=unused))
+        self.assertEqual(printed["power_analog_uw"], "2.34")
+        self.assertEqual(printed["ds"], "427")
+        self.assertNotIn("power_uw", printed)
+        self.assertNotIn("logic_power_uw", printed)
 
     def test_failed_estimate_fails(self):
         def failing(*_):
