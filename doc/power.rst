@@ -144,7 +144,12 @@ cells.
 The logic's part of a run at tt took 277 CPU-seconds when run by hand on the same netlist:
 about 1 s in Icarus, 58 s for the cell deck and the rest for the idle run. The cell deck alone,
 run by hand with the header of each corner, took 52 CPU-seconds at slow_cold and at fast_hot.
-No whole bench has been run at slow_cold or fast_hot.
+
+In a CI run on commit c65bbf5, which was stopped before its end, the measure bench at
+fast_hot read an idle logic current of 11.4 uA and a power of 19.3 uW (logic 15.3 uW), while
+the logic's idle run at slow_cold had taken more than 15 CPU-minutes and not finished. The
+measure bench now adds the logic at tt alone, where average_power is judged, and prints the
+analog part alone at the other corners.
 
 Standby, from ``signoff sim signoff/readout.toml standby --corner tt --at temp=105 --out
 build/power_standby`` and the same with ``--at temp=27``:

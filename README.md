@@ -171,7 +171,7 @@ landing lies at 75 to 90% of full scale. It uses only DR, which the macro output
 | Bench | What it runs |
 |---|---|
 | `startup` | reference, idac and hbridge into the bench network, from EN and from a slow supply ramp |
-| `measure` | the whole circuit with the bench network at Rs = 0.5 Rref, CODE = 16, START held high, and the logic's energy of the same measurement from its routed cells (command bench, doc/power.rst) |
+| `measure` | the whole circuit with the bench network at Rs = 0.5 Rref, CODE = 16, START held high, and at tt the logic's energy of the same measurement from its routed cells (command bench, doc/power.rst) |
 | `zero` | the same at Rs = 0 |
 | `standby` | the whole macro idle, with the routed logic as the kit's cells at transistor level beside it (command bench, doc/power.rst) |
 | `ratio` | the trim search, then Rs = 0.1, 0.5 and 1.0 Rref (command bench) |
@@ -216,16 +216,18 @@ miss the targets of 210 and 300 CPU-seconds (pending row cpu_budget): the solver
 reltol=1e-4, trtol=1 and 0.5 ns steps through every conversion to finish on every corner and
 mismatch sample (doc/simulation_options.rst, doc/failures/solver_strobe_step.rst).
 
-The measure bench now also estimates the logic's energy from its routed cells beside the
-whole-circuit run, which adds about 280 CPU-seconds a corner (666 in all at tt). The benches
+At tt, where average_power is judged, the measure bench also estimates the logic's energy
+from its routed cells beside the whole-circuit run, which adds about 280 CPU-seconds (666 in
+all). At slow_cold the logic's idle run took more than 15 CPU-minutes, so the other corners
+print the analog part alone. The benches
 added beside it cost, in CPU-seconds of one `signoff sim` run: model 731 at tt (all but about
 50 of it the whole-circuit measurement of the agreement row) and about 60 at slow_cold and
 fast_hot, flow 284, standby with the routed logic 318, logic 2.
 
-The whole `.ci/run` on a clean clone with an empty HOME took 4941 s (82 min) on 8 cores, on
-commit 1bc8669, while four to six other simulations shared the machine; the last run on an
-otherwise idle machine, on commit e13e444, took 3089 s (51.5 min). Both miss the target of
-45 minutes (aim 30).
+The whole `.ci/run` on a clean clone with an empty HOME took 3888 s (65 min) on 8 cores, on
+commit 4abcab5, with no other work on the machine: SIGNOFF PASS on signoff/cdac.toml and
+signoff/readout.toml. It misses the target of 60 minutes (and the aim of 30), mostly through
+the cost of one whole-circuit measurement (pending row cpu_budget).
 
 ## Known gaps
 

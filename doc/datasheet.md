@@ -164,6 +164,9 @@ corners:
 - The standby current at 105 C is 2452 nA against the stretch row's 20 nA. The routed logic
   draws 2281 nA of it, nearly all subthreshold leakage of its 7000 transistors, and the analog
   blocks 170 nA. Neither has a supply switch.
+- The routed logic leaks far more at the hot corners. At fast_hot its idle current read
+  11.4 uA, so a measurement at 1 kS/s drew 19.3 uW there (measure bench, fast_hot, in a CI
+  run on commit c65bbf5). average_power is judged at tt alone, where it reads 3.04 uW.
 - The logic's switching energy in average_power is an estimate from the transistor-level
   energy of each cell type and the gate-level activity of the routed netlist over one
   measurement. A transient of the whole logic at transistor level stopped with 'timestep too
