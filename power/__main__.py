@@ -129,28 +129,20 @@ def bench(task):
 
     # The logic's share is simulated where average_power is judged. Its idle run took more
     # than 15 CPU-minutes at slow_cold, against about 4 at tt.
-    if task == "measure" and corner not in LOGIC_CORNERS:
-        whole = simulate(folder / "whole_circuit", whole_text, may_fail)
-        missing = [name for name in ANALOG[task] if name not in whole]
-        if missing:
-            raise SimulationError(f"no figure {', '.join(missing)} in the simulator output")
-        print(f"power: the logic's share is estimated at {', '.join(sorted(LOGIC_CORNERS))} "
-              f"alone, where average_power is judged, so {corner} prints the analog part only")
-        for name, value in whole.items():
-            print(f"{ANALOG[task].get(name, name)} = {value:g}")
-        return
+    with_logic = task == "standby" or corner in LOGIC_CORNERS
 
     # The whole circuit and the logic run side by side, one thread each.
-    netlist = logic_netlist(folder)
+    logic = {}
     with ThreadPoolExecutor(max_workers=2) as pool:
         whole_run = pool.submit(simulate, folder / "whole_circuit", whole_text, may_fail)
-        if task == "measure":
-            logic_run = pool.submit(logic_estimate, folder, header, cells, netlist)
-        else:
-            logic_run = pool.submit(idle, folder / "logic", header, cells, netlist)
-        whole, logic = whole_run.result(), logic_run.result()
-    if task == "standby":
-        logic = {"logic_idle_na": logic}
+        if with_logic:
+            netlist = logic_netlist(folder)
+            if task == "measure":
+                logic = pool.submit(logic_estimate, folder, header, cells, netlist).result()
+            else:
+                logic = {"logic_idle_na": pool.submit(idle, folder / "logic", header, cells,
+                                                      netlist).result()}
+        whole = whole_run.result()
 
     # The whole-circuit decks print their own totals, which are the analog part here.
     analog = ANALOG[task]
@@ -159,9 +151,13 @@ def bench(task):
         raise SimulationError(f"no figure {', '.join(missing)} in the simulator output")
 
     if task == "measure":
-        print(ESTIMATE)
+        print(ESTIMATE if with_logic else
+              f"power: the logic's share is estimated at {', '.join(sorted(LOGIC_CORNERS))} "
+              f"alone, where average_power is judged, so {corner} prints the analog part only")
     for name, value in whole.items():
         print(f"{analog.get(name, name)} = {value:g}")
+    if not with_logic:
+        return
     for name, value in logic.items():
         print(f"{name} = {value:g}")
     for name, (analog_name, logic_name) in SUMS[task].items():

@@ -1,11 +1,9 @@
 import re
 from pathlib import Path
 
-from trim.measurement import ngspice
+from trim.measurement import COSIM, COSIM_LINK, link_cosim, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
-COSIM = ROOT / "build" / "cosim" / "readout_ctrl.vvp"
-COSIM_LINK = "readout_ctrl.vvp"
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 FAILED_MEASURE = re.compile(r"^\s*(?:Error: measure\s+(\S+)\s|meas\s+\w+\s+(\S+)\s.*failed)", re.I)
 
@@ -56,11 +54,7 @@ def deck(path, header, netlist, parameters, dropped=()):
 
 def run(folder, text, may_fail=()):
     """Runs one deck in FOLDER and returns its log; any failure raises SimulationError."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    link = folder / COSIM_LINK
-    if not link.is_symlink():
-        link.symlink_to(COSIM)
+    folder = link_cosim(folder)
     code, log = ngspice(folder, text)
     if code != 0:
         raise SimulationError(f"ngspice exited with {code} in {folder}")

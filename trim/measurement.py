@@ -55,13 +55,19 @@ def ngspice(folder, text):
     return result.returncode, log
 
 
-def measure(folder, header, netlist, **parameters):
-    """One whole-circuit measurement in FOLDER; returns its DS and DR."""
+def link_cosim(folder):
+    """Makes FOLDER and the link to the logic's compiled view in it."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     link = folder / COSIM_LINK
     if not link.is_symlink():
         link.symlink_to(COSIM)
+    return folder
+
+
+def measure(folder, header, netlist, **parameters):
+    """One whole-circuit measurement in FOLDER; returns its DS and DR."""
+    folder = link_cosim(folder)
     code, log = ngspice(folder, deck(header, netlist, parameters))
     if code != 0:
         raise SimulationError(f"ngspice exited with {code} in {folder}")
