@@ -7,6 +7,10 @@ CDAC_CONFIG = signoff/cdac.toml
 COSIM_VVP = build/cosim/readout_ctrl.vvp
 COSIM_VIEW = build/cosim/readout_ctrl.sp
 RTL = rtl/readout_ctrl.sv
+# The kit's cell models and typical Liberty, for the delay cells that the RTL instantiates
+TYPICAL_LIBERTY = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CELL_MODELS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v \
+              $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v
 CDAC_GDS = build/gds/cdac_array.gds
 
 .PHONY: all cosim cdac-layout measure test unit start-cases signoff pending review switches \
@@ -19,7 +23,7 @@ cosim: $(COSIM_VVP) $(COSIM_VIEW)
 
 $(COSIM_VVP): $(RTL) benches/cosim/readout_ctrl_cosim.sv
 	mkdir -p $(dir $@)
-	iverilog -g2012 -s readout_ctrl_cosim -o $@ $^
+	iverilog -g2012 -s readout_ctrl_cosim -o $@ $^ $(CELL_MODELS)
 
 $(COSIM_VIEW): benches/cosim/view.py
 	mkdir -p $(dir $@)
@@ -54,7 +58,7 @@ start-cases: build/logic/start_cases.vvp
 
 build/logic/start_cases.vvp: $(RTL) benches/logic/start_cases.sv
 	mkdir -p $(dir $@)
-	iverilog -g2012 -s start_cases -o $@ $^
+	iverilog -g2012 -s start_cases -o $@ $^ $(CELL_MODELS)
 
 # The logic's cell netlist, which the measure and standby benches read, is routed while the
 # array is signed off, so that those benches need not route it again in their run folders.
@@ -120,7 +124,7 @@ logic:
 
 logic-synth:
 	mkdir -p build/logic
-	TMPDIR=/tmp yosys -q -l build/logic/synth.log -s benches/logic/synth.ys
+	TMPDIR=/tmp yosys -q -l build/logic/synth.log -p 'read_liberty -lib $(TYPICAL_LIBERTY); script benches/logic/synth.ys'
 	grep -E 'cells|DLATCH' build/logic/synth_stat.txt
 
 # MODEL RECORDS

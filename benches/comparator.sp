@@ -3,8 +3,9 @@ comparator: offset against common mode, decision time, noise and supply current
 .options method=gear reltol=1e-4
 .param period=80n bits=11 first_step=8m window=3.8n lsb_top=0.3m
 .param lead={0.375*period} block1={20n + 11*period - lead} block2={20n + 22*period - lead} block3={20n + 33*period - lead}
-.param test_end={20n + 37*period}
+.param test_end={20n + 39*period}
 .csparam vdd_level={vdd} read1={block1} read2={block2} read3={block3} after_up={40n + 34*period} after_dn={40n + 36*period}
+.csparam after_rise={40n + 37*period} after_fall={40n + 38*period}
 .csparam idle_from={test_end} idle_to={test_end + 400n} off_from={test_end + 1200n} stop={test_end + 1800n}
 
 * SUPPLY AND BIAS
@@ -14,12 +15,13 @@ Ren en_source en 1k
 Ibias ibias 0 pwl(0 1u {test_end + 500n} 1u {test_end + 501n} 0)
 
 * STROBE
-* Thirty-seven decisions, one every 80 ns, then the clock stops.
-Vclk clk_source 0 pulse(0 {vdd} 20n 0.2n 0.2n 15n {period} 37)
+* Thirty-nine decisions, one every 80 ns, then the clock stops.
+Vclk clk_source 0 pulse(0 {vdd} 20n 0.2n 0.2n 15n {period} 39)
 Rclk clk_source clkc 1k
 
 * COMMON MODE
-* Three searches of eleven decisions each, at 0.60, 0.55 and 0.65 V, then the decision-time cycles at 0.60 V.
+* Three searches of eleven decisions each, at 0.60, 0.55 and 0.65 V, then the decision-time and
+* lead cycles at 0.60 V.
 Vblock block 0 pwl(0 0 {block1 - 1n} 0 {block1} 1 {block2 - 1n} 1 {block2} 2 {block3 - 1n} 2 {block3} 3)
 Vcm cm 0 pwl(0 0.6 {block1 - 1n} 0.6 {block1} 0.55 {block2 - 1n} 0.55 {block2} 0.65 {block3 - 1n} 0.65 {block3} 0.6)
 
@@ -37,12 +39,14 @@ Racc0 acc0 0 1T
 Racc1 acc1 0 1T
 Racc2 acc2 0 1T
 
-* DECISION TIME
+* DECISION TIME AND LEAD
 * An input of 0.15 V of the opposite sign precedes each small one, a little above the largest
 * first residue of the top plates (0.135 V). The small inputs lie 1 LSB of the top plates beyond
-* the offset.
+* the offset. COMP changes in the last four decisions, rising and falling, with 1 LSB and with
+* 0.15 V.
 Vtest test 0 pwl(0 0 {block3 - 1n} 0 {block3} -0.15 {block3 + period - 1n} -0.15 {block3 + period} {lsb_top}
-+ {block3 + 2*period - 1n} {lsb_top} {block3 + 2*period} 0.15 {block3 + 3*period - 1n} 0.15 {block3 + 3*period} {-lsb_top})
++ {block3 + 2*period - 1n} {lsb_top} {block3 + 2*period} 0.15 {block3 + 3*period - 1n} 0.15 {block3 + 3*period} {-lsb_top}
++ {block3 + 4*period - 1n} {-lsb_top} {block3 + 4*period} 0.15 {block3 + 5*period - 1n} 0.15 {block3 + 5*period} -0.15)
 Bdiff diff 0 v = v(block) < 0.5 ? v(acc0) : v(block) < 1.5 ? v(acc1) : v(block) < 2.5 ? v(acc2) : v(acc0) + v(test)
 
 * TOP PLATES
@@ -58,9 +62,11 @@ Cpos inp 0 1.5p
 Cneg inn 0 1.5p
 
 * LOAD
-* The SAR register's input and the bit clock's input.
+* The routed logic's pins and wires, bounded so that the lead comes out least. COMP carries
+* at most 5 fF (4.7 fF routed) and READY at least 2.5 fF (3.2 fF routed), plus 1.3 fF of the
+* bit clock's inverter gates. The flow bench holds the routed loads to these bounds.
 Ccomp comp 0 5f
-Cready ready 0 5f
+Cready ready 0 3.8f
 
 XDUT en clkc inp inn comp ready ibias vdd 0 comparator
 
@@ -107,6 +113,35 @@ if comp_after_dn > vhalf
   echo "error: wrong decision at -1 LSB"
   let decision_ns = 1000
 end
+
+* LEAD OF COMP OVER READY
+* Mid-supply crossings in the four decisions that change COMP, which the SAR register's
+* input timing takes (period less the least lead, and less the largest for hold).
+let leads = vector(4)
+let index = 0
+foreach edge 35 37 38 39
+  meas tran strobe_at when v(clkc)=vhalf rise=$edge > measures.log
+  meas tran ready_at when v(ready)=vhalf rise=$edge > measures.log
+  meas tran comp_at when v(comp)=vhalf cross=1 td=$&strobe_at > measures.log
+  let leads[index] = ready_at - comp_at
+  let index = index + 1
+  unlet strobe_at ready_at comp_at
+end
+meas tran comp_after_rise find v(comp) at=after_rise > measures.log
+meas tran comp_after_fall find v(comp) at=after_fall > measures.log
+let comp_lead_ps = 1e12 * vecmin(leads)
+let comp_lead_max_ps = 1e12 * vecmax(leads)
+if comp_after_rise < vhalf
+  echo "error: COMP did not rise at +0.15 V"
+  let comp_lead_ps = -1000
+end
+if comp_after_fall > vhalf
+  echo "error: COMP did not fall at -0.15 V"
+  let comp_lead_ps = -1000
+end
+echo "comp_lead_ps = $&comp_lead_ps"
+echo "comp_lead_max_ps = $&comp_lead_max_ps"
+
 let i_on_ua = -1e6 * supply_on
 let i_off_na = -1e9 * supply_off
 echo "offset_mv = $&offset_mv"

@@ -3,12 +3,13 @@
 set num_threads=1
 
 * SOLVER TOLERANCES
-* The whole-circuit runs keep reltol=1e-4 and the trtol of 1 that ngspice sets for XSPICE
-* devices. loose=1 takes reltol=3e-4 for make options, which records why: at 3e-4 or 1e-3,
-* or with trtol raised, a step in the latch's regeneration failed to converge at slow_cold
-* or in some mismatch samples.
-if loose_options = 1
-  option reltol=3e-4
+* reltol=1e-4 holds Newton in the latch's regeneration, but it also lowers the charge floor of
+* the truncation error (reltol times chgtol) to 1e-18 C, so chgtol=1e-13 restores the default
+* floor of 1e-17 C. The XSPICE devices lower trtol to 1 for the whole circuit, and xtrtol keeps
+* the default of 7. reference=1 takes the former options for make options.
+if reference_options = 0
+  option chgtol=1e-13
+  set xtrtol=7
 end
 save v(done) v(xdut.en) v(xdut.ready) v(xdut.xadc.top_p) v(xdut.xadc.top_n) i(vdd) i(vpin_refp) i(vpin_refn)
 + v(ssp) v(ssn) v(srp) v(srn) v(ssp_replica) v(ssn_replica) v(srp_replica) v(srn_replica)

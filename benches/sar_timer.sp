@@ -42,14 +42,21 @@ let vhalf = vdd_level / 2
 let strobes = 0
 let first_ready = 0
 let last_ready = 0
+let shortest_bit = 1
+let shortest_high = 1
 foreach edge 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
   let ready_time = 1
+  let ready_fall_time = 0
   meas tran ready_time when v(ready)=vhalf rise=$edge > measures.log
+  meas tran ready_fall_time when v(ready)=vhalf fall=$edge > measures.log
   if ready_time < conv_end
     let strobes = strobes + 1
     if strobes = 1
       let first_ready = ready_time
+    else
+      let shortest_bit = min(shortest_bit, ready_time - last_ready)
     end
+    let shortest_high = min(shortest_high, ready_fall_time - ready_time)
     let last_ready = ready_time
   end
 end
@@ -62,6 +69,13 @@ let tenth_ns = 1e9 * (first_ready - conv_up) + 9 * bit_time_ns
 echo "strobes = $&strobes"
 echo "bit_time_ns = $&bit_time_ns"
 echo "first_strobe_ns = $&first_strobe_ns"
+
+* READY AS A CLOCK
+* The SAR register's clock period and pulse width in the logic's timing constraints.
+let shortest_bit_ns = 1e9 * shortest_bit
+let ready_high_ns = 1e9 * shortest_high
+echo "shortest_bit_ns = $&shortest_bit_ns"
+echo "ready_high_ns = $&ready_high_ns"
 echo "note: tenth READY $&tenth_ns ns after CONV"
 .endc
 

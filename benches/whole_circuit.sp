@@ -6,8 +6,8 @@
 .include ../spice/readout.sp
 .include ../build/cosim/readout_ctrl.sp
 .include network.sp
-.param start_time=1.2u loose=0
-.csparam supply_v={vdd} rs_ohm={rs} rref_ohm={rref} loose_options={loose}
+.param start_time=1.2u reference=0
+.csparam supply_v={vdd} rs_ohm={rs} rref_ohm={rref} reference_options={reference}
 
 * SUPPLY AND REFERENCES
 * The supply ramps up in 0.2 us and the run starts from zero (uic), because

@@ -7,7 +7,7 @@ import time
 from pathlib import Path
 
 from flow.reports import (ReportError, antenna_violations, derate_pct, drc_markers,
-                          route_violations, worst_slack)
+                          net_load_ff, route_violations, worst_slack)
 
 ROOT = Path(__file__).resolve().parent.parent
 PLATFORM = "ihp-sg13g2"
@@ -64,7 +64,10 @@ def flow(work):
     slacks = [worst_slack(reports / f"sta_{corner}.{check}.rpt", kind)
               for corner in CORNERS for check, kind in (("setup", "max"), ("hold", "min"))]
     derates = [derate_pct(reports / f"sta_{corner}.sdc") for corner in CORNERS]
-    return violations, min(slacks), min(derates), density
+    # The comparator's lead is least with the heaviest COMP and the lightest READY.
+    comp = max(net_load_ff(reports / f"sta_{corner}.comp_load.rpt")[1] for corner in CORNERS)
+    ready = min(net_load_ff(reports / f"sta_{corner}.ready_load.rpt")[0] for corner in CORNERS)
+    return violations, min(slacks), min(derates), density, comp, ready
 
 
 def main():
@@ -75,7 +78,7 @@ def main():
 
     start, cpu_start = time.time(), os.times()
     try:
-        violations, slack, derate, density = flow(work)
+        violations, slack, derate, density, comp, ready = flow(work)
     except ReportError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
@@ -87,6 +90,8 @@ def main():
     print(f"worst_slack_ns = {slack:.4f}")
     print(f"derate_pct = {derate:g}")
     print(f"density_markers = {density}")
+    print(f"comp_load_ff = {comp:.3f}")
+    print(f"ready_load_ff = {ready:.3f}")
     print(f"flow wall {time.time() - start:.0f} s, CPU {cpu_seconds:.0f} s")
     return 0
 

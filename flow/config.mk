@@ -8,6 +8,7 @@ export SDC_FILE = $(PROJECT_ROOT)/flow/readout_ctrl.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # FLOORPLAN
+export PRE_FLOORPLAN_TCL = $(PROJECT_ROOT)/flow/dont_touch.tcl
 export CORE_UTILIZATION = 55
 export PLACE_DENSITY = 0.7
 

@@ -1,8 +1,9 @@
 # CLOCKS
-# READY paces the SAR register. Its fastest pace is one decision in about 70 ns, and
-# it is timed at 50 ns for margin. START clocks its own flag and the CODE register.
+# READY paces the SAR register. The sar_timer bench measures its shortest period as
+# 50.5 ns (fast_hot), and it is timed at 45 ns. START clocks its own flag and the CODE
+# register.
 create_clock -name clk -period 1000 [get_ports clk]
-create_clock -name ready -period 50 [get_ports ready]
+create_clock -name ready -period 45 [get_ports ready]
 create_clock -name start -period 1000 [get_ports start]
 
 # OCV
@@ -14,14 +15,17 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
 # COMPARATOR
-# COMP is settled before READY rises and held until the comparator resets.
-set_input_delay -clock ready -max 45 [get_ports comp]
-set_input_delay -clock ready -min 1 [get_ports comp]
+# COMP changes a lead ahead of each READY rise and holds until the next decision. The
+# comparator bench measures the lead, with the routed loads, at 127 ps at least (fast_hot)
+# and 375 ps at most (slow_cold), taken here as 125 and 400 ps.
+set_input_delay -clock ready -max 44.875 [get_ports comp]
+set_input_delay -clock ready -min 44.6 [get_ports comp]
 
 # DAC BITS
-# The DAC must settle within the sar_timer's delay, so the register and the
-# preset mux get 5 ns of the 50 ns from READY.
-set_output_delay -clock ready 45 [get_ports {dac[*] conv preset}]
+# The array must settle before the next strobe, which follows READY by 49.7 ns at
+# least (fast_hot, 50.5 ns between READY rises less a 0.8 ns decision). The register and
+# the preset mux get 5 ns of that.
+set_output_delay -clock ready 40 [get_ports {dac[*] conv preset}]
 
 # SEQUENCER OUTPUTS
 set_output_delay -clock clk 500 [get_ports {en phase sel track code_q[*] ds[*] dr[*] done busy}]
@@ -42,8 +46,8 @@ set_false_path -from [get_ports rst_n]
 # the register while READY is still. START's flag crosses through a two-flop
 # synchroniser, and its CODE register holds still until the launch takes it. Only
 # the delay across each crossing is bounded.
-set_max_delay -ignore_clock_latency 50 -from [get_clocks clk] -to [get_clocks ready]
-set_max_delay -ignore_clock_latency 50 -from [get_clocks ready] -to [get_clocks clk]
+set_max_delay -ignore_clock_latency 45 -from [get_clocks clk] -to [get_clocks ready]
+set_max_delay -ignore_clock_latency 45 -from [get_clocks ready] -to [get_clocks clk]
 set_max_delay -ignore_clock_latency 500 -from [get_clocks start] -to [get_clocks clk]
 set_max_delay -ignore_clock_latency 500 -from [get_clocks clk] -to [get_clocks start]
 set_false_path -hold -from [get_clocks clk] -to [get_clocks {ready start}]

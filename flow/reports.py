@@ -25,6 +25,19 @@ def worst_slack(path, kind):
     return float(matches[0])
 
 
+def net_load_ff(path):
+    """Least and largest total capacitance of a net in fF, from a report of report_net in pF.
+
+    The timer gives a range where the pins' rise and fall capacitances differ.
+    """
+    matches = re.findall(rf"^\s*Total capacitance: {NUMBER}(?:-{NUMBER})?\s*$", _text(path),
+                         re.MULTILINE)
+    if len(matches) != 1:
+        raise ReportError(f"{Path(path).name}: expected one total capacitance, found {len(matches)}")
+    low, high = matches[0]
+    return 1000 * float(low), 1000 * float(high or low)
+
+
 def route_violations(path):
     """Violations left by the detailed router, from the last count in its log."""
     matches = re.findall(r"Number of violations = (\d+)", _text(path))

@@ -16,4 +16,8 @@ report_checks -path_delay min -group_path_count 5 -format full_clock_expanded -d
 report_checks -path_delay min_max -from [get_clocks ready] -to [get_ports {dac[*]}] \
     -format full_clock_expanded -digits 3 > $prefix.ready_dac.rpt
 
+# LOADS ON THE COMPARATOR'S OUTPUTS
+report_net -digits 5 comp > $prefix.comp_load.rpt
+report_net -digits 5 ready > $prefix.ready_load.rpt
+
 check_setup -verbose > $prefix.check_setup.rpt

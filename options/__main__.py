@@ -8,7 +8,7 @@ from trim.measurement import SimulationError
 from .comparison import LIMIT_LSB, differences, readings, run_log
 
 CORNERS = ["tt", "slow_cold", "fast_hot"]
-SETTINGS = {"chosen": [], "loose": ["--at", "loose=1"]}
+SETTINGS = {"chosen": [], "reference": ["--at", "reference=1"]}
 
 
 def simulate(corner, setting):
@@ -29,17 +29,18 @@ def main():
 
     worst = 0
     failed = False
-    print(f"{'corner':10s} {'chosen DS':>10s} {'DR':>5s} {'loose DS':>9s} {'DR':>5s} {'LSB':>4s}")
+    print(f"{'corner':10s} {'chosen DS':>10s} {'DR':>5s} {'reference DS':>12s} {'DR':>5s} {'LSB':>4s}")
     for corner in corners:
-        chosen, loose = results[(corner, "chosen")], results[(corner, "loose")]
-        if isinstance(chosen, str) or isinstance(loose, str):
+        chosen, reference = results[(corner, "chosen")], results[(corner, "reference")]
+        if isinstance(chosen, str) or isinstance(reference, str):
             print(f"{corner:10s} {chosen if isinstance(chosen, str) else ''} "
-                  f"{loose if isinstance(loose, str) else ''}")
+                  f"{reference if isinstance(reference, str) else ''}")
             failed = True
             continue
-        change = differences(chosen, loose)
+        change = differences(chosen, reference)
         worst = max(worst, change)
-        print(f"{corner:10s} {chosen[0]:10d} {chosen[1]:5d} {loose[0]:9d} {loose[1]:5d} {change:4d}")
+        print(f"{corner:10s} {chosen[0]:10d} {chosen[1]:5d} {reference[0]:12d} {reference[1]:5d} "
+              f"{change:4d}")
     if failed:
         print("options: a run gave no DS or DR", file=sys.stderr)
         return 1

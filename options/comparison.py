@@ -11,9 +11,9 @@ def readings(log):
     return int(values["ds"]), int(values["dr"])
 
 
-def differences(chosen, loose):
-    """Largest change of DS or DR, in LSB, from the chosen options to the looser ones."""
-    return max(abs(loose[0] - chosen[0]), abs(loose[1] - chosen[1]))
+def differences(chosen, reference):
+    """Largest change of DS or DR, in LSB, from the reference options to the chosen ones."""
+    return max(abs(reference[0] - chosen[0]), abs(reference[1] - chosen[1]))
 
 
 def run_log(folder, corner):

@@ -69,6 +69,9 @@ module readout_ctrl (
     logic [5:0] cycle_next;
     logic       launch;
 
+    logic       ready_delayed;
+    logic       sar_clock;
+
     // RESET SYNCHRONISER
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
@@ -215,11 +218,17 @@ module readout_ctrl (
         end
     end
 
+    // SAR CLOCK
+    // COMP leads READY by less than the register's input path takes, so the
+    // register is clocked from READY through two of the kit's delay cells. They
+    // are kept through the flow, which would otherwise remove them as buffers.
+    (* keep *) sg13g2_dlygate4sd3_1 sar_clock_delay1 (.A(ready), .X(ready_delayed));
+    (* keep *) sg13g2_dlygate4sd3_1 sar_clock_delay2 (.A(ready_delayed), .X(sar_clock));
+
     // SAR REGISTER
-    // Clocked by the comparator's ready and held at its first trial while no
-    // conversion is requested, so the sequencer reads a settled code one
-    // cycle after each sample.
-    always_ff @(posedge ready or negedge conv_request) begin
+    // Held at its first trial while no conversion is requested, so the sequencer
+    // reads a settled code one cycle after each sample.
+    always_ff @(posedge sar_clock or negedge conv_request) begin
         if (!conv_request) begin
             sar       <= FIRST_TRIAL;
             trial     <= FIRST_TRIAL;

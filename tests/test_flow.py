@@ -1,8 +1,10 @@
 import contextlib
 import io
 import os
+import re
 import sys
 import tempfile
+import tomllib
 import unittest
 from pathlib import Path
 from unittest import mock
@@ -10,9 +12,10 @@ from unittest import mock
 import flow.__main__ as runner
 
 from flow.reports import (ReportError, antenna_violations, derate_pct, drc_markers,
-                          route_violations, worst_slack)
+                          net_load_ff, route_violations, worst_slack)
 
-CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 
 
 class Slack(unittest.TestCase):
@@ -70,6 +73,51 @@ class Derate(unittest.TestCase):
     def test_one_sided_derate_fails(self):
         with self.assertRaises(ReportError):
             derate_pct(CASES / "flow_timing_late_only.sdc")
+
+
+class Load(unittest.TestCase):
+
+    def test_range_in_femtofarads(self):
+        low, high = net_load_ff(CASES / "flow_comp_load.rpt")
+        self.assertAlmostEqual(low, 4.2)
+        self.assertAlmostEqual(high, 4.58)
+
+    def test_single_value(self):
+        low, high = net_load_ff(CASES / "flow_single_load.rpt")
+        self.assertAlmostEqual(low, 4.2)
+        self.assertAlmostEqual(high, 4.2)
+
+    def test_other_report_or_missing_fails(self):
+        with self.assertRaises(ReportError):
+            net_load_ff(CASES / "flow_setup.rpt")
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(ReportError):
+                net_load_ff(Path(folder) / "sta_slow.comp_load.rpt")
+
+
+class Constraints(unittest.TestCase):
+    """The logic's constraints on READY and COMP against the rows that hold the comparator to them."""
+
+    def setUp(self):
+        self.sdc = (ROOT / "flow" / "readout_ctrl.sdc").read_text()
+        rows = tomllib.loads((ROOT / "signoff" / "readout.toml").read_text())["spec"]
+        self.rows = {row["name"]: row for row in rows}
+
+    def number(self, pattern):
+        matches = re.findall(pattern, self.sdc, re.MULTILINE)
+        self.assertEqual(len(matches), 1, pattern)
+        return float(matches[0])
+
+    def test_period_within_shortest_bit(self):
+        period = self.number(r"^create_clock -name ready -period (\S+) ")
+        self.assertEqual(period, self.rows["ready_period"]["min"])
+
+    def test_input_delays_from_the_lead(self):
+        period = self.number(r"^create_clock -name ready -period (\S+) ")
+        latest = self.number(r"^set_input_delay -clock ready -max (\S+) \[get_ports comp\]")
+        earliest = self.number(r"^set_input_delay -clock ready -min (\S+) \[get_ports comp\]")
+        self.assertAlmostEqual(period - latest, self.rows["comp_lead"]["min"] / 1000)
+        self.assertAlmostEqual(period - earliest, self.rows["comp_lead_max"]["max"] / 1000)
 
 
 class Runner(unittest.TestCase):

@@ -55,18 +55,26 @@ module logic_bench;
 
     // IDEAL COMPARATOR
     // Each READY answers the trial code on the DAC from the input of the pair that
-    // SEL and PHASE select, after a random bit time.
+    // SEL and PHASE select. The bit time, COMP's lead and READY's width are drawn
+    // from the ranges that the sar_timer and comparator benches measure over the
+    // corners (in ps).
+    localparam int BIT_SHORTEST = 50500, BIT_LONGEST = 77000;
+    localparam int LEAD_LEAST = 127, LEAD_MOST = 375;
+    localparam int HIGH_LEAST = 565, HIGH_MOST = 1400;
     int decisions = 0;
+    int lead, high;
 
     always begin
         @(posedge conv);
         decisions = 0;
         while (conv) begin
-            #(uniform(15, 70));
+            lead = uniform(LEAD_LEAST, LEAD_MOST);
+            high = uniform(HIGH_LEAST, HIGH_MOST);
+            #((uniform(BIT_SHORTEST, BIT_LONGEST) - lead - high) / 1000.0);
             comp = selected_input(phase, sel) >= dac;
-            #1 ready = 1'b1;
+            #(lead / 1000.0) ready = 1'b1;
             decisions++;
-            #(uniform(2, 8)) ready = 1'b0;
+            #(high / 1000.0) ready = 1'b0;
         end
     end
 

@@ -6,6 +6,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 RTL = ROOT / "rtl" / "readout_ctrl.sv"
+CELL_MODELS = ["sg13g2_stdcell.v", "sg13g2_udp.v"]
 
 # bench file, top module, figures it must print
 BENCHES = [
@@ -28,8 +29,11 @@ def run(command, log):
 
 def bench(folder, source, top, names):
     image = folder / f"{top}.vvp"
+    # The RTL instantiates the kit's delay cells.
+    models = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
     compiled = run(["iverilog", "-g2012", "-s", top, "-o", str(image), str(RTL),
-                    str(ROOT / "benches" / "logic" / source)], folder / f"{top}.compile.log")
+                    str(ROOT / "benches" / "logic" / source)]
+                   + [str(models / name) for name in CELL_MODELS], folder / f"{top}.compile.log")
     if compiled is None or compiled.returncode != 0:
         return None, f"iverilog failed on {source}"
 
