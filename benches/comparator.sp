@@ -62,10 +62,11 @@ Cpos inp 0 1.5p
 Cneg inn 0 1.5p
 
 * LOAD
-* The routed logic's pins and wires, bounded so that the lead comes out least. COMP carries
-* at most 5 fF (4.7 fF routed) and READY at least 2.5 fF (3.2 fF routed), plus 1.3 fF of the
-* bit clock's inverter gates. The flow bench holds the routed loads to these bounds.
-Ccomp comp 0 5f
+* The routed logic's pins and wires, at their least, because a lighter COMP or READY gives a
+* shorter lead. COMP carries at least 3 fF (4.2 to 6.3 fF in the routings so far) and READY
+* at least 2.5 fF (3.1 fF routed), plus 1.3 fF of the bit clock's inverter gates. The flow
+* bench holds the routed loads to these bounds.
+Ccomp comp 0 3f
 Cready ready 0 3.8f
 
 XDUT en clkc inp inn comp ready ibias vdd 0 comparator

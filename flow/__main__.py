@@ -64,8 +64,8 @@ def flow(work):
     slacks = [worst_slack(reports / f"sta_{corner}.{check}.rpt", kind)
               for corner in CORNERS for check, kind in (("setup", "max"), ("hold", "min"))]
     derates = [derate_pct(reports / f"sta_{corner}.sdc") for corner in CORNERS]
-    # The comparator's lead is least with the heaviest COMP and the lightest READY.
-    comp = max(net_load_ff(reports / f"sta_{corner}.comp_load.rpt")[1] for corner in CORNERS)
+    # The comparator's lead is least with the lightest COMP and READY.
+    comp = min(net_load_ff(reports / f"sta_{corner}.comp_load.rpt")[0] for corner in CORNERS)
     ready = min(net_load_ff(reports / f"sta_{corner}.ready_load.rpt")[0] for corner in CORNERS)
     return violations, min(slacks), min(derates), density, comp, ready
 

@@ -1,7 +1,8 @@
 # The SAR register's clock delay consists of buffers by function, which the floorplan
-# and placement would remove.
-set delay_cells [get_cells sar_clock_delay*]
-if { [llength $delay_cells] != 2 } {
-  error "expected the two cells of the SAR clock delay, found [llength $delay_cells]"
+# and placement would remove. Its middle net is kept, which keeps both cells, while the
+# net from the READY port stays free for the clock tree.
+set middle [get_nets ready_delayed]
+if { [llength $middle] != 1 } {
+  error "no net ready_delayed between the cells of the SAR clock delay"
 }
-set_dont_touch $delay_cells
+set_dont_touch $middle

@@ -16,9 +16,10 @@ set_load 0.01 [all_outputs]
 
 # COMPARATOR
 # COMP changes a lead ahead of each READY rise and holds until the next decision. The
-# comparator bench measures the lead, with the routed loads, at 127 ps at least (fast_hot)
-# and 375 ps at most (slow_cold), taken here as 125 and 400 ps.
-set_input_delay -clock ready -max 44.875 [get_ports comp]
+# comparator bench measures the lead, with the least routed loads, at 125 ps at least
+# (fast_hot) and 368 ps at most (slow_cold, 386 ps with 8 fF on COMP). It is taken here as
+# 120 and 400 ps.
+set_input_delay -clock ready -max 44.88 [get_ports comp]
 set_input_delay -clock ready -min 44.6 [get_ports comp]
 
 # DAC BITS
