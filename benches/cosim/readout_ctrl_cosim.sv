@@ -36,5 +36,9 @@ module readout_ctrl_cosim (
     assign control_n = ~{preset, code_q, dac, conv, track, sel, phase, en};
     assign result_n  = ~{busy, done, dr, ds};
 
+    // ROUTED NETLIST
+`ifdef SDF_FILE
+    initial $sdf_annotate(`SDF_FILE, logic_core);
+`endif
 
 endmodule

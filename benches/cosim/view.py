@@ -26,11 +26,17 @@ def wrapped(prefix, items, end=""):
     return lines
 
 
-def view():
+def view(title="* d_cosim view of readout_ctrl, written by benches/cosim/view.py", loads=None):
+    """The view's subcircuit; LOADS holds a capacitance in farads for each input port, or None."""
     digital_in = [name.lower() + "_d" for name in INPUTS]
     digital_out = [name.lower() + "_nd" for name in OUTPUTS]
-    lines = ["* d_cosim view of readout_ctrl, written by benches/cosim/view.py"]
+    lines = [title]
     lines += wrapped(".subckt readout_ctrl", PORTS)
+    if loads is not None:
+        lines += ["", "* RECEIVER LOADS"]
+        lines.append("* Generated from the routed logic: the input pins on each port's net and the net's wire")
+        lines.append("* capacitance in the flow's parasitics.")
+        lines += [f"Cload_{name.lower()} {name} VSS {loads[name] * 1e15:.4f}f" for name in INPUTS]
     lines += ["", "* RECEIVERS"]
     lines += wrapped("Areceive [", INPUTS, " ]")
     lines += wrapped("+ [", digital_in, " ] receiver")
