@@ -1,6 +1,8 @@
-Readout measurement, whole circuit
+Readout measurement, whole circuit with the routed logic
 .param rs=5k rref=10k code=16
-.model readout_ctrl_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/readout_ctrl.vvp"]
+* python3 -m power names the run's corner in the two paths below.
+.model readout_ctrl_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/routed/$CORNER/readout_ctrl.vvp"]
+.include $ROOT/build/routed/$CORNER/readout_ctrl.sp
 .include $ROOT/benches/whole_circuit.sp
 .include $ROOT/benches/readings.sp
 .end

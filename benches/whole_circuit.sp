@@ -1,10 +1,9 @@
 * WHOLE CIRCUIT
 * The macro, the sensor and reference network and the host's pins, shared by
 * the whole-circuit decks. The deck that includes this file sets rs, rref and
-* code, and the d_cosim model of readout_ctrl.
+* code, and includes a view of readout_ctrl with its d_cosim model.
 .include ../spice/adc.sp
 .include ../spice/readout.sp
-.include ../build/cosim/readout_ctrl.sp
 .include network.sp
 .param start_time=1.2u loose=0
 .csparam supply_v={vdd} rs_ohm={rs} rref_ohm={rref} loose_options={loose}

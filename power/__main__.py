@@ -12,6 +12,7 @@ from power.cells import CellError, characterise
 from power.energy import EnergyError, parse_netlist, switching, verilog
 from power.netlist import PORTS, NetlistError, convert, sources_digest, spice_name
 from power.simulation import SimulationError, deck, simulate
+from routed.__main__ import CORNERS as ROUTED_CORNERS, current as routed_current
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "power" / "readout_ctrl_cells.sp"
@@ -53,15 +54,22 @@ def current(path):
         return f"sources {sources_digest()}." in netlist.readline()
 
 
-def logic_netlist(run_folder):
-    """The routed logic as cells: the built one when it is current, else one routed afresh."""
-    if current(NETLIST):
-        return NETLIST
-    print(f"power: {NETLIST.relative_to(ROOT)} is missing or older than its sources, "
-          "so the flow runs afresh in the run folder")
-    target = run_folder / "readout_ctrl_cells.sp"
-    write_netlist(run_folder / "flow", target)
-    return target
+def logic_netlist():
+    """The routed logic as cells, which must be built and current before a bench starts."""
+    if not current(NETLIST):
+        raise SimulationError(f"the cell netlist {NETLIST.name} is missing or older than its "
+                              "sources; build it with make power-netlist")
+    return NETLIST
+
+
+def routed_view(corner):
+    """Fails unless the routed logic's view of CORNER is built and current."""
+    if corner not in ROUTED_CORNERS:
+        raise SimulationError(f"the routed logic has no view at {corner}, only at "
+                              f"{', '.join(ROUTED_CORNERS)}")
+    if not routed_current(corner):
+        raise SimulationError(f"the routed view of {corner} in build/routed is missing or older "
+                              "than its sources; build it with make routed-view")
 
 
 def signoff_run():
@@ -124,19 +132,23 @@ def bench(task):
     corner = os.environ.get("SIGNOFF_CORNER")
     if not corner:
         raise SimulationError("SIGNOFF_CORNER is not set; run under signoff")
-    whole_text = deck(WHOLE_CIRCUIT[task], header, cells, parameters)
+    whole_text = deck(WHOLE_CIRCUIT[task], header, cells, parameters, corner=corner)
     may_fail = ["t_second_enable"] if task == "measure" else []
 
     # The logic's share is simulated where average_power is judged. Its idle run took more
     # than 15 CPU-minutes at slow_cold, against about 4 at tt.
     with_logic = task == "standby" or corner in LOGIC_CORNERS
 
+    # Every build product is checked before the first simulation starts.
+    if task == "measure":
+        routed_view(corner)
+    netlist = logic_netlist() if with_logic else None
+
     # The whole circuit and the logic run side by side, one thread each.
     logic = {}
     with ThreadPoolExecutor(max_workers=2) as pool:
         whole_run = pool.submit(simulate, folder / "whole_circuit", whole_text, may_fail)
         if with_logic:
-            netlist = logic_netlist(folder)
             if task == "measure":
                 logic = pool.submit(logic_estimate, folder, header, cells, netlist).result()
             else:

@@ -1,7 +1,7 @@
 import re
 from pathlib import Path
 
-from trim.measurement import COSIM, COSIM_LINK, link_cosim, ngspice
+from trim.measurement import local_views, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
@@ -33,15 +33,17 @@ def failed_measures(log):
     return sorted(names)
 
 
-def deck(path, header, netlist, parameters, dropped=()):
+def deck(path, header, netlist, parameters, dropped=(), corner=None):
     """A bench deck with the run's header and cells ahead of its body, and PARAMETERS last.
 
     Lines that include one of DROPPED are left out, because the run's cells replace them.
+    CORNER stands for $CORNER, which a deck of one corner's logic view holds.
     """
-    # ngspice lowercases the strings of sim_args, so the logic's view is reached
-    # through a link in the run folder rather than by a path that may hold capitals.
     title, body = Path(path).read_text().split("\n", 1)
-    body = body.replace(f"$ROOT/{COSIM.relative_to(ROOT)}", f"./{COSIM_LINK}")
+    if "$CORNER" in body:
+        if not corner:
+            raise SimulationError(f"{Path(path).name} needs the run's corner")
+        body = body.replace("$CORNER", corner)
     body = "\n".join(line for line in body.splitlines()
                      if not any(line.startswith(".include") and name in line for name in dropped))
     body = body.replace("$ROOT", str(ROOT))
@@ -54,10 +56,13 @@ def deck(path, header, netlist, parameters, dropped=()):
 
 def run(folder, text, may_fail=()):
     """Runs one deck in FOLDER and returns its log; any failure raises SimulationError."""
-    folder = link_cosim(folder)
-    code, log = ngspice(folder, text)
+    code, log = ngspice(folder, local_views(folder, text))
     if code != 0:
         raise SimulationError(f"ngspice exited with {code} in {folder}")
+    # A failed annotation leaves the routed logic without its delays and stops nothing.
+    annotation = [line for line in log.splitlines() if line.startswith("SDF ERROR")]
+    if annotation:
+        raise SimulationError(f"{annotation[0]} in {folder}")
     unexpected = [name for name in failed_measures(log) if name not in may_fail]
     if unexpected:
         raise SimulationError(f"failed measures {', '.join(unexpected)} in {folder}")

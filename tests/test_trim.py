@@ -72,11 +72,23 @@ class Deck(unittest.TestCase):
 
     def test_logic_view_by_relative_link(self):
         # ngspice lowercases sim_args, so no path of the machine may stand there
-        from trim.measurement import deck
-        lines = [line for line in deck("header.spice", "cells.spice", {"code": 16}).splitlines()
-                 if "sim_args" in line]
+        from trim.measurement import ROOT, deck, local_views
+        with tempfile.TemporaryDirectory() as folder:
+            text = local_views(folder, deck("header.spice", "cells.spice", {"code": 16}))
+            link = Path(folder) / "build_cosim_readout_ctrl.vvp"
+            self.assertEqual(Path(os.readlink(link)), ROOT / "build" / "cosim" / "readout_ctrl.vvp")
+        lines = [line for line in text.splitlines() if "sim_args" in line]
         self.assertEqual(len(lines), 1)
-        self.assertIn('sim_args=["./readout_ctrl.vvp"]', lines[0])
+        self.assertIn('sim_args=["./build_cosim_readout_ctrl.vvp"]', lines[0])
+        self.assertIn(f".include {ROOT}/build/cosim/readout_ctrl.sp", text.splitlines())
+
+    def test_stale_link_is_replaced(self):
+        from trim.measurement import ROOT, local_views
+        with tempfile.TemporaryDirectory() as folder:
+            link = Path(folder) / "build_cosim_readout_ctrl.vvp"
+            link.symlink_to(Path(folder) / "elsewhere.vvp")
+            local_views(folder, f'sim_args=["{ROOT}/build/cosim/readout_ctrl.vvp"]')
+            self.assertEqual(Path(os.readlink(link)), ROOT / "build" / "cosim" / "readout_ctrl.vvp")
 
 
 class Measure(unittest.TestCase):
@@ -105,7 +117,7 @@ class Measure(unittest.TestCase):
         self.run_fake("ngspice_good.log", keep=self.assert_linked)
 
     def assert_linked(self, folder):
-        self.assertTrue((folder / "readout_ctrl.vvp").is_symlink())
+        self.assertTrue((folder / "build_cosim_readout_ctrl.vvp").is_symlink())
 
     def test_crash_fails(self):
         with self.assertRaises(SimulationError):

@@ -4,9 +4,8 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-DECK = ROOT / "benches" / "measure.sp"
-COSIM = ROOT / "build" / "cosim" / "readout_ctrl.vvp"
-COSIM_LINK = "readout_ctrl.vvp"
+DECK = ROOT / "benches" / "measure_rtl.sp"
+VIEW = re.compile(r'sim_args=\["([^"]+\.vvp)"\]')
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 
 
@@ -32,10 +31,7 @@ def figures(log, names):
 
 def deck(header, netlist, parameters):
     """The measurement deck with the run's header, cells and parameters."""
-    # ngspice lowercases the strings of sim_args, so the logic's view is reached
-    # through a link in the run folder rather than by a path that may hold capitals.
     title, body = DECK.read_text().split("\n", 1)
-    body = body.replace(f"$ROOT/{COSIM.relative_to(ROOT)}", f"./{COSIM_LINK}")
     body = body.replace("$ROOT", str(ROOT)).replace("\n.end\n", "\n")
     overrides = " ".join(f"{name}={value}" for name, value in parameters.items())
     return (f"{title}\n.include {header}\n.include {netlist}\n{body}"
@@ -55,20 +51,31 @@ def ngspice(folder, text):
     return result.returncode, log
 
 
-def link_cosim(folder):
-    """Makes FOLDER and the link to the logic's compiled view in it."""
+def local_views(folder, text):
+    """TEXT with each compiled view of sim_args reached through a link in FOLDER, which is made.
+
+    ngspice lowercases the strings of sim_args, so a path that may hold capitals cannot stand there.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    link = folder / COSIM_LINK
-    if not link.is_symlink():
-        link.symlink_to(COSIM)
-    return folder
+
+    def local(match):
+        target = Path(match.group(1))
+        name = str(target.relative_to(ROOT)) if ROOT in target.parents else target.name
+        name = name.replace("/", "_").lower()
+        link = folder / name
+        if link.is_symlink() and Path(os.readlink(link)) != target:
+            link.unlink()
+        if not link.is_symlink():
+            link.symlink_to(target)
+        return f'sim_args=["./{name}"]'
+
+    return VIEW.sub(local, text)
 
 
 def measure(folder, header, netlist, **parameters):
     """One whole-circuit measurement in FOLDER; returns its DS and DR."""
-    folder = link_cosim(folder)
-    code, log = ngspice(folder, deck(header, netlist, parameters))
+    code, log = ngspice(folder, local_views(folder, deck(header, netlist, parameters)))
     if code != 0:
         raise SimulationError(f"ngspice exited with {code} in {folder}")
     values = figures(log, ["ds", "dr"])
