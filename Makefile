@@ -8,11 +8,16 @@ COSIM_VVP = build/cosim/readout_ctrl.vvp
 COSIM_VIEW = build/cosim/readout_ctrl.sp
 RTL = rtl/readout_ctrl.sv
 CDAC_GDS = build/gds/cdac_array.gds
+CELL_NETLIST = build/power/readout_ctrl_cells.sp
+FLOW_SOURCES = $(RTL) flow/config.mk flow/readout_ctrl.sdc flow/make_tracks.tcl flow/fastroute.tcl
+ROUTED_LOADS = build/routed/port_loads.txt
+ROUTED_SOURCES = flow/sdf.tcl benches/cosim/readout_ctrl_cosim.sv benches/cosim/view.py \
+                 routed/__main__.py routed/annotation.py routed/loads.py
 
-.PHONY: all cosim cdac-layout measure test unit start-cases signoff pending review switches \
-        comparator open-short options crossings trim-fast-hot cdac clean
+.PHONY: all cosim routed-view cdac-layout measure test unit start-cases signoff pending review \
+        switches comparator open-short options crossings trim-fast-hot cdac clean
 
-all: cosim cdac-layout
+all: cosim routed-view cdac-layout
 
 # LOGIC UNDER D_COSIM
 cosim: $(COSIM_VVP) $(COSIM_VIEW)
@@ -25,6 +30,17 @@ $(COSIM_VIEW): benches/cosim/view.py
 	mkdir -p $(dir $@)
 	$(PYTHON) benches/cosim/view.py $@
 
+# ROUTED LOGIC UNDER D_COSIM
+# The flow's netlist with the SDF of each corner and its receivers' loads, for the measure
+# bench. The flow's results come with the cell netlist of the power benches.
+routed-view: $(ROUTED_LOADS)
+
+$(ROUTED_LOADS): $(CELL_NETLIST) $(ROUTED_SOURCES)
+	$(PYTHON) -m routed
+
+$(CELL_NETLIST): $(FLOW_SOURCES) power/netlist.py
+	$(PYTHON) -m power netlist
+
 # CDAC LAYOUT
 # The array's GDS is built from its script and never committed.
 cdac-layout: $(CDAC_GDS)
@@ -36,8 +52,9 @@ doc/cdac_layout.png: layout/cdac_array.py
 	$(PYTHON_EXE) layout/cdac_array.py $(CDAC_GDS) $@
 
 # MAIN JOB
-# One measurement of the whole circuit at the typical corner, on the extracted array.
-measure: cosim cdac-layout
+# One measurement of the whole circuit at the typical corner, on the extracted array and the
+# routed logic.
+measure: routed-view cdac-layout
 	$(SIGNOFF) sim $(CONFIG) measure --corner tt --out build/measure
 	@grep -E '^(ds|dr|ratio|ratio_error_pct|time_us) = ' build/measure/spec/measure/tt/command.log || \
 	    { echo "measure: no DS, DR or ratio in the output"; exit 1; }
@@ -56,13 +73,14 @@ build/logic/start_cases.vvp: $(RTL) benches/logic/start_cases.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s start_cases -o $@ $^
 
-# The logic's cell netlist, which the measure and standby benches read, is routed while the
-# array is signed off, so that those benches need not route it again in their run folders.
+# The logic is routed, and its cell netlist and routed views built, while the array is signed
+# off, because the measure and standby benches fail at once without them.
 signoff: cosim cdac-layout
-	$(MAKE) power-netlist > build/power_netlist.log 2>&1 & routed=$$!; \
+	$(MAKE) routed-view > build/routed_view.log 2>&1 & routed=$$!; \
 	    $(SIGNOFF) run $(CDAC_CONFIG); array=$$?; \
-	    wait $$routed || { echo "signoff: make power-netlist failed, see build/power_netlist.log"; exit 1; }; \
+	    wait $$routed || { echo "signoff: make routed-view failed, see build/routed_view.log"; exit 1; }; \
 	    exit $$array
+	grep '^routed: ' build/routed_view.log
 	$(SIGNOFF) run $(CONFIG)
 
 cdac: cdac-layout
@@ -82,11 +100,11 @@ switches: cosim
 comparator: cosim
 	$(SIGNOFF) sim $(CONFIG) comparator --corner tt --samples 10 --out build/review/comparator
 
-open-short: cosim cdac-layout
+open-short: routed-view cdac-layout
 	$(SIGNOFF) sim $(CONFIG) measure --corner tt --at rs=1m,1e9 --out build/review/open_short
 
 # DS and DR with reltol=3e-4 against the whole-circuit tolerances, every corner
-options: cosim cdac-layout
+options: routed-view cdac-layout
 	$(PYTHON) -m options
 
 # Each block's shortest bench once at the crossings of the specification's ranges
@@ -164,15 +182,14 @@ model-fault: cosim cdac-layout
 	grep -q '^row conversion_noise, missed' build/model_fault_copy/build/model_sim.log
 
 # FLOW AND LOGIC POWER
-# The routed logic, and its netlist of kit cells at transistor level for the standby bench,
-# which routes it afresh in its own folder when this one is missing or stale.
+# The routed logic, and its netlist of kit cells at transistor level for the measure and
+# standby benches, which fail at once when it is missing or stale.
 .PHONY: flow power-netlist
 
 flow:
 	$(PYTHON) -m flow
 
-power-netlist:
-	$(PYTHON) -m power netlist
+power-netlist: $(CELL_NETLIST)
 
 # DATASHEET PLOTS
 # The excitation's start-up and the waveforms of one measurement at tt, drawn into doc/ by
