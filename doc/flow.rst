@@ -97,6 +97,9 @@ The SDC derates every cell and net delay by 5%, early and late (``set_timing_der
 The extraction has one RC corner, so the slow corner is not timed with maximum RC nor the fast
 one with minimum RC.
 
+flow/sdf.tcl writes the SDF of the routed design in the same way at each corner of the
+whole-circuit benches, for the routed view of the logic (note "Logic", section "Routed view").
+
 Results
 -------
 

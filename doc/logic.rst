@@ -303,11 +303,134 @@ the second stage, so the sequencer still launches on the third edge and no outpu
 Whole circuit
 -------------
 
-``signoff sim signoff/readout.toml measure --corner tt --out build/logic_measure`` runs the
-whole circuit with this logic under d_cosim. EN rises at 3.50 us and DONE at 49.50 us, two
-cycles later than before the synchronisers, and the run prints ``measurements = 1`` with
-START held high, DS = 417, DR = 832 and a ratio error of +0.120% FS, equal to the figures
-of this bench with the logic before the synchronisers. It took 625 CPU seconds.
+The whole-circuit benches zero, standby, ratio, trim and model run this RTL under d_cosim, in
+the view that ``benches/cosim/view.py`` writes and ``make cosim`` compiles. The measure bench
+runs the routed logic instead (next section).
+
+With the RTL, ``signoff sim signoff/readout.toml measure --corner tt --out
+build/logic_measure`` ran the whole circuit before the measure bench took the routed view. EN
+rose at 3.50 us and DONE at 49.50 us, two cycles later than before the synchronisers, and the
+run printed ``measurements = 1`` with START held high, DS = 417, DR = 832 and a ratio error of
++0.120% FS, equal to the figures of this bench with the logic before the synchronisers. It
+took 625 CPU seconds.
+
+Routed view
+-----------
+
+The measure bench runs the whole circuit with the flow's routed netlist (6_final.v, see the
+note "Logic flow") in place of the RTL, with the gate and wire delays of the run's corner.
+``make routed-view`` (``python3 -m routed``) builds one view for each corner from the flow's
+results in build/flow, which ``make power-netlist`` routes, and writes into build/routed:
+
+- the SDF of the routed design, written by OpenSTA (flow/sdf.tcl) with only the corner's
+  Liberty, the constraints and the flow's parasitics, every clock propagated,
+- the copies of that SDF and of the kit's cell models that Icarus reads (below),
+- the image of the shell ``benches/cosim/readout_ctrl_cosim.sv`` compiled with the routed
+  netlist, whose ``$sdf_annotate`` reads the SDF at time 0,
+- the view's subcircuit, which is that of the RTL with a capacitor on each input port,
+- port_loads.txt, the loads of every input port at each corner.
+
+=========  ==================================
+Corner     Liberty
+=========  ==================================
+tt         sg13g2_stdcell_typ_1p20V_25C
+slow_cold  sg13g2_stdcell_slow_1p08V_125C
+fast_hot   sg13g2_stdcell_fast_1p32V_m40C
+=========  ==================================
+
+The first line of each subcircuit holds a digest of the RTL, the flow's configuration, the
+SDF script, the shell and the generators. The measure bench stops before its first
+simulation when the view of its corner is missing or stale, and names the make target that
+builds it.
+
+Delays in Icarus
+~~~~~~~~~~~~~~~~
+
+Icarus 13 compiles the view with ``-gspecify -ginterconnect -Tmax``. It takes from the SDF:
+
+- The rise and fall delays of every IOPATH, the larger of OpenSTA's min::max pair, on each
+  specify path of that arc in the cell model, whatever the path's condition.
+- Every INTERCONNECT delay, as a delay at the receiving pin. Without ``-ginterconnect`` each
+  of them gives an SDF error and is lost.
+- The clear arcs from RESET_B to Q. OpenSTA leaves them out of its timing graph by default
+  and then writes them with zero delay, so flow/sdf.tcl sets
+  ``sta_preset_clear_arcs_enabled``.
+
+It drops:
+
+- The COND entries. Our copy of the SDF removes them (578 at each corner), and the
+  unconditioned IOPATH of the same arc, which OpenSTA writes from the arc without a ``when``,
+  holds for every state of the other inputs. A removed entry was at most 45.6 ps slower than
+  the one kept at tt (B to X of ``sg13g2_xor2_1``), 71.7 ps at slow_cold and 29.2 ps at
+  fast_hot (``make routed-view`` prints both figures). Icarus passes over a COND written with ``&&``, but one with a single ``&`` stops
+  its reader, and every delay after it is then lost.
+- The ifnone paths from an edge, which Icarus refuses to compile. Our copy of the cell models
+  leaves out these 68 paths. The conditioned paths of the same arcs remain and take the SDF's
+  delay.
+- Every timing check. Icarus checks no setup, hold, recovery, removal or pulse width, warns
+  once for each TIMINGCHECK entry, and makes the delayed clock and data of the flop models
+  plain copies of their pins. A capture that misses its setup time still succeeds, so the
+  run is optimistic by the flop's setup time, and the proof of each capture is the timing in
+  the note "Logic flow".
+- The derate. The SDF holds the delays of the Liberty and the parasitics without the 5% of
+  the constraints.
+
+Our copy of the cell models also sets their precision to 1 ps in place of the kit's 10 ps,
+because Icarus rounds each annotated delay to the precision of the cell's module.
+
+``make routed-view`` runs each image once on its own, so that the annotation reads the whole
+SDF, and fails on any message but the warnings of the timing checks, of which there must be
+one for every TIMINGCHECK entry. The measure bench fails on an ``SDF ERROR`` in its log,
+because a failed annotation leaves the logic without delays and stops nothing.
+
+Receiver loads
+~~~~~~~~~~~~~~
+
+Each input port of the view carries a capacitor to VSS of the load that the routed logic
+presents there: the input pins on the port's net, with the ``capacitance`` of the corner's
+Liberty, and the net's wire capacitance in the flow's parasitics. The sums lie within the
+ranges that OpenSTA's ``report_net`` gives for the same nets. In fF, from ``make
+routed-view``:
+
+=========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+Corner     CLK    RST_N  START  CODE0  CODE1  CODE2  CODE3  CODE4  COMP   READY
+=========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+tt         24.79  5.83   8.03   8.21   5.15   4.62   5.43   6.74   5.86   11.09
+slow_cold  24.31  5.68   7.79   8.06   5.01   4.47   5.28   6.59   5.72   10.85
+fast_hot   25.38  6.01   8.32   8.39   5.34   4.80   5.61   6.92   6.05   11.38
+=========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+
+COMP and READY are driven by the comparator, whose bench needs these two loads.
+
+Results
+~~~~~~~
+
+Each routed run is ``signoff sim signoff/readout.toml measure --corner X --out
+build/measure_routed_X``, one at a time. The RTL figures at tt come from the run of the note
+"Logic power", section "Results", and those at slow_cold and fast_hot from the CI run on
+commit 1bc8669 (DR at code 16 in the datasheet's trim table, DS from the ratio error), with
+the CPU time at slow_cold from the README, section "CPU time".
+
+=========  ======  ========  ========  ===========  =======  ==========  ============
+Corner     Logic   DS        DR        Error, % FS  Time us  Power uW    CPU seconds
+=========  ======  ========  ========  ===========  =======  ==========  ============
+tt         RTL     417       832       +0.120       45.61    3.043       666
+tt         routed  417       832       +0.120       45.62    3.080       777
+slow_cold  RTL     357       711       +0.211       45.76                575
+slow_cold  routed  357       711       +0.211       45.77    1.528 (1)   591
+fast_hot   RTL     496       987       +0.253       45.50
+fast_hot   routed  496       987       +0.253       45.51    4.053 (1)   487
+=========  ======  ========  ========  ===========  =======  ==========  ============
+
+(1) The analog part alone, because the bench adds the logic's share at tt only.
+
+The routed logic reads the same codes as the RTL at every corner, and the time to the last
+code changes by at most 0.01 us. The row pair_disturbance reads 0.062, 0.073 and 0.248 LSB at
+tt, slow_cold and fast_hot, against 0.047, 0.045 and 0.246 with the RTL in the CI run. At tt
+the analog idle power rises from 0.028 to 0.064 uW, because the macro's CLK receiver now
+charges the 24.8 fF of the routed clock input, about 36 nW at 1 MHz. The CPU seconds are the
+user time of the whole run (``/usr/bin/time``), at tt for both threads, with other
+simulations running on the machine beside it.
 
 Open items
 ----------

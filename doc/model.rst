@@ -141,7 +141,7 @@ corner, one ngspice thread each:
      - ``comparator_offset.sp``
    * - DS of the transistors (tt only)
      - ``trim.measurement.measure``: the whole circuit at Rs = 0.5 Rref, code 16
-     - ``benches/measure.sp``
+     - ``benches/measure_rtl.sp``
 
 The conversion deck holds each sample for 1 us after it, as long as a conversion and its
 preset. An earlier form of it, with 300 ns between samples, lost every second sample at

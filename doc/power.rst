@@ -19,8 +19,8 @@ the kit's subcircuit from sg13g2_stdcell.spice, which the generated file carries
 gets a capacitor to VSS of its total capacitance in the flow's parasitics (6_final.spef). The
 parasitics carry wire capacitance only (``PIN_CAP NONE``). The generated file is never
 committed. Its first line holds a digest of the RTL, the flow's configuration and constraints
-and the converter, and a bench that finds it missing or stale routes the logic afresh in its
-own run folder.
+and the converter. A bench that finds it missing or stale stops before its first simulation
+and names ``make power-netlist``, which ``make measure`` and ``make test`` run first.
 
 Every later step reads this one file, so the idle run, the gate-level run and the sums follow
 the same instances, connections and wire loads.
@@ -89,7 +89,8 @@ Benches
 ``python3 -m power standby`` is the command bench ``standby`` and ``python3 -m power measure``
 the bench ``measure``. Each runs its whole-circuit deck (benches/standby.sp or
 benches/measure.sp) beside the logic's part, one thread each, through the run's header and
-cells. The bench prints every figure of the whole-circuit deck with its totals renamed as the
+cells. The measure deck runs the routed logic with the delays of the run's corner (note
+"Logic", section "Routed view"), and the standby deck the RTL. The bench prints every figure of the whole-circuit deck with its totals renamed as the
 analog part, the logic's own figures, and the sums. ``measure`` prints a line that says the
 logic's switching energy is an estimate.
 
@@ -135,7 +136,12 @@ Figure                         Value       Figure                         Value
 =============================  ==========  =============================  ==========
 
 The row average_power (4.5 uW) is met with 3.04 uW. The same run read DS 417, DR 832, a ratio
-error of +0.120% FS, 45.61 us to the last code and one measurement with START held high. The
+error of +0.120% FS, 45.61 us to the last code and one measurement with START held high.
+That run had the RTL in the whole circuit. With the routed logic (``signoff sim
+signoff/readout.toml measure --corner tt --out build/measure_routed_tt``) the bench reads
+``power_analog_uw`` 2.120, of it ``idle_analog_uw`` 0.064, and ``power_uw`` 3.080, with the
+logic's figures unchanged. The analog idle power grows by the macro's CLK receiver driving the
+24.8 fF of the routed clock input. The
 gate-level run read DS 427 and DR 853 from the codes on COMP. The idle logic draws three
 quarters of the logic's power. The clock pins of the 112 flops see 9500 transitions in the
 measurement, which at the 9.6 fJ of the clock test at tt are 0.09 nJ of the 0.17 nJ inside the

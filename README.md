@@ -36,15 +36,17 @@ specification at each corner, with the source of its figure and the run that mad
 - Model: `signoff sim signoff/readout.toml model --corner X`.
 - Logic: `signoff sim signoff/readout.toml logic`; flow: `signoff sim signoff/readout.toml flow`.
 - Measure: `signoff sim signoff/readout.toml measure --corner tt`.
+- Routed: `signoff sim signoff/readout.toml measure --corner X --out build/measure_routed_X`, the
+  measure bench with the routed logic and its gate delays at each corner (doc/logic.rst).
 - Standby: `signoff sim signoff/readout.toml standby --corner tt` (at 105 C).
 
 | Row | Limit | tt | slow_cold | fast_hot | Source | Run |
 |---|---|---|---|---|---|---|
 | reference_settling, 10 us after EN | 1% | 0.004 | 0.013 | 0.002 | schematic | CI |
 | reference_startup, after a 100 us supply ramp | 1% | 0.000 | 0.000 | 0.000 | schematic | CI |
-| function_typical, ratio error, Rs = 0.5 Rref, code 16 | +-0.5% FS | +0.120 | | | extracted array | CI |
-| function, the same at every corner | +-0.5% FS | +0.120 | +0.211 | +0.253 | extracted array | CI |
-| measurement_time, enable to last code | 50 us | 45.61 | 45.76 | 45.50 | extracted array | CI |
+| function_typical, ratio error, Rs = 0.5 Rref, code 16 | +-0.5% FS | +0.120 | | | extracted array, routed logic | Routed |
+| function, the same at every corner | +-0.5% FS | +0.120 | +0.211 | +0.253 | extracted array, routed logic | Routed |
+| measurement_time, enable to last code | 50 us | 45.62 | 45.77 | 45.51 | extracted array, routed logic | Routed |
 | ratio_error_0p1, trimmed code | +-0.5% FS | +0.120 | +0.086 | -0.022 | extracted array | CI |
 | ratio_error_0p5, trimmed code | +-0.5% FS | +0.218 | +0.123 | +0.219 | extracted array | CI |
 | ratio_error_1p0, trimmed code | +-0.5% FS | 0.000 | -0.123 | -0.109 | extracted array | CI |
@@ -52,7 +54,7 @@ specification at each corner, with the source of its figure and the run that mad
 | trim_landing, five mismatch samples | 75 to 90% FS | 86.5 to 89.9 | | | extracted array | CI |
 | conversion_noise, estimate from .noise | 1 LSB rms | 0.313 | 0.303 | 0.330 | model | Model |
 | model_agreement, model DS minus transistors | +-2 LSB | +1 | | | model, extracted array | Model |
-| average_power at 1 kS/s, analog 2.08 and logic 0.96 | 4.5 uW | 3.04 | | | extracted array; logic from transistor-level cell energies and gate-level activity | Measure |
+| average_power at 1 kS/s, analog 2.12 and logic 0.96 | 4.5 uW | 3.08 | | | extracted array, routed logic; logic's share from transistor-level cell energies and gate-level activity | Routed |
 | logic_bench, failed checks | 0 | 0 of 312066 | | | logic (RTL) | Logic |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic (RTL) | Logic |
 | flow_routing, violations | 0 | 0 | | | logic (routed) | Flow |
@@ -62,7 +64,8 @@ specification at each corner, with the source of its figure and the run that mad
 
 "Extracted array" is every analog block as its schematic with the CDAC array extracted from
 its layout; "model" is the error-and-noise model (doc/model.rst); "logic" is the RTL in
-Icarus or the routed cells (doc/logic.rst, doc/flow.rst, doc/power.rst).
+Icarus or the routed cells, and "routed logic" the routed netlist with the SDF of its corner
+under d_cosim (doc/logic.rst, doc/flow.rst, doc/power.rst).
 
 The project's own rows hold budgets of the design (CI, on commit 1bc8669):
 
@@ -90,8 +93,8 @@ Two commands on a fresh machine, from the project's root:
 
 | Command | What it does |
 |---|---|
-| `make measure` | the main job: one measurement of the whole circuit at the typical corner, printing DS, DR and the ratio |
-| `make test` | builds the logic view and the CDAC array's GDS, runs the unit tests and the START cases, runs `signoff run` on signoff/cdac.toml and signoff/readout.toml, and prints signoff/pending |
+| `make measure` | the main job: routes the logic and builds its views, then one measurement of the whole circuit at the typical corner, printing DS, DR and the ratio |
+| `make test` | builds the logic's views (RTL and routed) and the CDAC array's GDS, runs the unit tests and the START cases, runs `signoff run` on signoff/cdac.toml and signoff/readout.toml, and prints signoff/pending |
 
 The project needs `signoff`, the sign-off command of this machine, with ngspice 45,
 Icarus Verilog 13 and the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line is
@@ -171,7 +174,7 @@ landing lies at 75 to 90% of full scale. It uses only DR, which the macro output
 | Bench | What it runs |
 |---|---|
 | `startup` | reference, idac and hbridge into the bench network, from EN and from a slow supply ramp |
-| `measure` | the whole circuit with the bench network at Rs = 0.5 Rref, CODE = 16, START held high, and at tt the logic's energy of the same measurement from its routed cells (command bench, doc/power.rst) |
+| `measure` | the whole circuit with the routed logic and its gate delays at the run's corner, the bench network at Rs = 0.5 Rref, CODE = 16, START held high, and at tt the logic's energy of the same measurement from its routed cells (command bench, doc/power.rst) |
 | `zero` | the same at Rs = 0 |
 | `standby` | the whole macro idle, with the routed logic as the kit's cells at transistor level beside it (command bench, doc/power.rst) |
 | `ratio` | the trim search, then Rs = 0.1, 0.5 and 1.0 Rref (command bench) |
@@ -201,11 +204,14 @@ Longer runs outside CI, whose results are recorded in doc/:
 With the sensor open (Rs = 1 GOhm) a measurement reads DS = 1023, clipped, and DR = 133,
 because the current has no path through the sensor. With it shorted (1 mOhm) it reads DS = 0
 and DR = 831. Both give one measurement with the last code 45.6 us after the enable
-(`make open-short`, tt). The target exits with an error because the open sensor misses the
-rows function_typical, function and pair_disturbance, which hold at Rs = 0.5 Rref.
+(`make open-short`, tt, run with the RTL before the measure bench took the routed logic). The
+target exits with an error because the open sensor misses the rows function_typical, function
+and pair_disturbance, which hold at Rs = 0.5 Rref.
 
 The logic runs under ngspice's d_cosim with Icarus between transistor drivers; its view is
-generated by `benches/cosim/view.py` and compiled by `make cosim`.
+generated by `benches/cosim/view.py` and compiled by `make cosim`. The measure bench runs the
+routed netlist instead, with the SDF and the pin loads of its corner, built by `make routed-view`
+(doc/logic.rst, section "Routed view"); the other whole-circuit benches run the RTL.
 
 ### CPU time
 

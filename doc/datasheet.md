@@ -109,22 +109,24 @@ From a clipped start at fast_hot, five mismatch samples land at 89.06 to 89.55%
 The source column says what was simulated. "Schematic" is every analog block as its
 hand-written netlist with junction areas and wire loads, "extracted array" is the same with
 the CDAC array extracted from its layout, "model" is the error-and-noise model with its
-parameters from block simulations at that corner, and "logic" is the RTL in Icarus or the
-routed cells. Runs:
+parameters from block simulations at that corner, "logic" is the RTL in Icarus or the
+routed cells, and "routed logic" is the routed netlist with the gate delays of its corner.
+Runs:
 
 - CI: `signoff run signoff/readout.toml` in the clean-clone `.ci/run` on commit 1bc8669.
 - Model: `signoff sim signoff/readout.toml model --corner X`.
 - Logic: `signoff sim signoff/readout.toml logic`; flow: `signoff sim signoff/readout.toml flow`.
 - Measure: `signoff sim signoff/readout.toml measure --corner tt`.
+- Routed: `signoff sim signoff/readout.toml measure --corner X --out build/measure_routed_X`.
 - Standby: `signoff sim signoff/readout.toml standby --corner tt` (at 105 C).
 
 | Row | Limit | tt | slow_cold | fast_hot | Source | Run |
 |---|---|---|---|---|---|---|
 | reference_settling, 10 us after EN | 1% | 0.004 | 0.013 | 0.002 | schematic | CI |
 | reference_startup, after a 100 us supply ramp | 1% | 0.000 | 0.000 | 0.000 | schematic | CI |
-| function_typical, ratio error, Rs = 0.5 Rref, code 16 | +-0.5% FS | +0.120 | | | extracted array | CI |
-| function, the same at every corner | +-0.5% FS | +0.120 | +0.211 | +0.253 | extracted array | CI |
-| measurement_time, enable to last code | 50 us | 45.61 | 45.76 | 45.50 | extracted array | CI |
+| function_typical, ratio error, Rs = 0.5 Rref, code 16 | +-0.5% FS | +0.120 | | | extracted array, routed logic | Routed |
+| function, the same at every corner | +-0.5% FS | +0.120 | +0.211 | +0.253 | extracted array, routed logic | Routed |
+| measurement_time, enable to last code | 50 us | 45.62 | 45.77 | 45.51 | extracted array, routed logic | Routed |
 | ratio_error_0p1, trimmed code | +-0.5% FS | +0.120 | +0.086 | -0.022 | extracted array | CI |
 | ratio_error_0p5, trimmed code | +-0.5% FS | +0.218 | +0.123 | +0.219 | extracted array | CI |
 | ratio_error_1p0, trimmed code | +-0.5% FS | 0.000 | -0.123 | -0.109 | extracted array | CI |
@@ -132,7 +134,7 @@ routed cells. Runs:
 | trim_landing, five mismatch samples | 75 to 90% FS | 86.5 to 89.9 | | | extracted array | CI |
 | conversion_noise, estimate from .noise | 1 LSB rms | 0.313 | 0.303 | 0.330 | model | Model |
 | model_agreement, model DS minus transistors | +-2 LSB | +1 | | | model, extracted array | Model |
-| average_power at 1 kS/s, analog 2.08 and logic 0.96 | 4.5 uW | 3.04 | | | extracted array; logic from transistor-level cell energies and gate-level activity | Measure |
+| average_power at 1 kS/s, analog 2.12 and logic 0.96 | 4.5 uW | 3.08 | | | extracted array, routed logic; logic's share from transistor-level cell energies and gate-level activity | Routed |
 | logic_bench, failed checks | 0 | 0 of 312066 | | | logic (RTL) | Logic |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic (RTL) | Logic |
 | flow_routing, violations | 0 | 0 | | | logic (routed) | Flow |
@@ -166,7 +168,7 @@ corners:
   blocks 170 nA. Neither has a supply switch.
 - The routed logic leaks far more at the hot corners. At fast_hot its idle current read
   11.4 uA, so a measurement at 1 kS/s drew 19.3 uW there (measure bench, fast_hot, in a CI
-  run on commit c65bbf5). average_power is judged at tt alone, where it reads 3.04 uW.
+  run on commit c65bbf5). average_power is judged at tt alone, where it reads 3.08 uW.
 - The logic's switching energy in average_power is an estimate from the transistor-level
   energy of each cell type and the gate-level activity of the routed netlist over one
   measurement. A transient of the whole logic at transistor level stopped with 'timestep too
