@@ -4,15 +4,17 @@ set num_threads=1
 
 * SOLVER TOLERANCES
 * reltol=1e-4 holds Newton in the latch's regeneration, but it also lowers the charge floor of
-* the truncation error (reltol times chgtol) to 1e-18 C, so chgtol=1e-13 restores the default
-* floor of 1e-17 C. The XSPICE devices lower trtol to 1 for the whole circuit, and xtrtol keeps
-* the default of 7. former=1 takes the former options for make options.
+* the truncation error (reltol times chgtol) to 1e-18 C, a few electrons, which takes steps of
+* picoseconds on every node of a few fF. chgtol=5e-14 raises the floor to 5e-18 C, half the
+* default. The XSPICE devices lower trtol to 1 for the whole circuit, and xtrtol keeps the
+* default of 7. former=1 takes the former options for make options.
 if former_options = 0
-  option chgtol=1e-13
+  option chgtol=5e-14
   set xtrtol=7
 end
 save v(done) v(xdut.en) v(xdut.ready) v(xdut.xadc.top_p) v(xdut.xadc.top_n) i(vdd) i(vpin_refp) i(vpin_refn)
 + v(ssp) v(ssn) v(srp) v(srn) v(ssp_replica) v(ssn_replica) v(srp_replica) v(srn_replica)
++ v(xdut.xadc.clkc) v(xdut.d8) v(xdut.d7) v(xdut.d6) v(xdut.d5) v(xdut.d4) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0)
 + v(xdut.track) v(ds0) v(dr0) v(ds1) v(dr1) v(ds2) v(dr2) v(ds3) v(dr3) v(ds4) v(dr4) v(ds5) v(dr5) v(ds6) v(dr6) v(ds7) v(dr7) v(ds8) v(dr8) v(ds9) v(dr9) v(ds10) v(dr10)
 tran 100n 58u uic
 
@@ -55,6 +57,71 @@ echo "ratio_error_pct = $&ratio_error_pct"
 meas tran t_last_code when v(xdut.ready)=0.6 rise=40
 let time_us = (t_last_code - t_enable)*1e6
 echo "time_us = $&time_us"
+
+* DAC BITS AFTER READY
+* In the first conversion the trial bit of the next decision rises after each of the first
+* nine READY rises. The margin is the time from that rise to the next strobe, which is what
+* the array has left to settle.
+let dac_delays = vector(9)
+let dac_margins = vector(9)
+meas tran ready_at when v(xdut.ready)=0.6 rise=1
+meas tran bit_at when v(xdut.d8)=0.6 rise=1 td=$&ready_at
+meas tran strobe_at when v(xdut.xadc.clkc)=0.6 rise=1 td=$&bit_at
+let dac_delays[0] = bit_at - ready_at
+let dac_margins[0] = strobe_at - bit_at
+unlet ready_at bit_at strobe_at
+meas tran ready_at when v(xdut.ready)=0.6 rise=2
+meas tran bit_at when v(xdut.d7)=0.6 rise=1 td=$&ready_at
+meas tran strobe_at when v(xdut.xadc.clkc)=0.6 rise=1 td=$&bit_at
+let dac_delays[1] = bit_at - ready_at
+let dac_margins[1] = strobe_at - bit_at
+unlet ready_at bit_at strobe_at
+meas tran ready_at when v(xdut.ready)=0.6 rise=3
+meas tran bit_at when v(xdut.d6)=0.6 rise=1 td=$&ready_at
+meas tran strobe_at when v(xdut.xadc.clkc)=0.6 rise=1 td=$&bit_at
+let dac_delays[2] = bit_at - ready_at
+let dac_margins[2] = strobe_at - bit_at
+unlet ready_at bit_at strobe_at
+meas tran ready_at when v(xdut.ready)=0.6 rise=4
+meas tran bit_at when v(xdut.d5)=0.6 rise=1 td=$&ready_at
+meas tran strobe_at when v(xdut.xadc.clkc)=0.6 rise=1 td=$&bit_at
+let dac_delays[3] = bit_at - ready_at
+let dac_margins[3] = strobe_at - bit_at
+unlet ready_at bit_at strobe_at
+meas tran ready_at when v(xdut.ready)=0.6 rise=5
+meas tran bit_at when v(xdut.d4)=0.6 rise=1 td=$&ready_at
+meas tran strobe_at when v(xdut.xadc.clkc)=0.6 rise=1 td=$&bit_at
+let dac_delays[4] = bit_at - ready_at
+let dac_margins[4] = strobe_at - bit_at
+unlet ready_at bit_at strobe_at
+meas tran ready_at when v(xdut.ready)=0.6 rise=6
+meas tran bit_at when v(xdut.d3)=0.6 rise=1 td=$&ready_at
+meas tran strobe_at when v(xdut.xadc.clkc)=0.6 rise=1 td=$&bit_at
+let dac_delays[5] = bit_at - ready_at
+let dac_margins[5] = strobe_at - bit_at
+unlet ready_at bit_at strobe_at
+meas tran ready_at when v(xdut.ready)=0.6 rise=7
+meas tran bit_at when v(xdut.d2)=0.6 rise=1 td=$&ready_at
+meas tran strobe_at when v(xdut.xadc.clkc)=0.6 rise=1 td=$&bit_at
+let dac_delays[6] = bit_at - ready_at
+let dac_margins[6] = strobe_at - bit_at
+unlet ready_at bit_at strobe_at
+meas tran ready_at when v(xdut.ready)=0.6 rise=8
+meas tran bit_at when v(xdut.d1)=0.6 rise=1 td=$&ready_at
+meas tran strobe_at when v(xdut.xadc.clkc)=0.6 rise=1 td=$&bit_at
+let dac_delays[7] = bit_at - ready_at
+let dac_margins[7] = strobe_at - bit_at
+unlet ready_at bit_at strobe_at
+meas tran ready_at when v(xdut.ready)=0.6 rise=9
+meas tran bit_at when v(xdut.d0)=0.6 rise=1 td=$&ready_at
+meas tran strobe_at when v(xdut.xadc.clkc)=0.6 rise=1 td=$&bit_at
+let dac_delays[8] = bit_at - ready_at
+let dac_margins[8] = strobe_at - bit_at
+unlet ready_at bit_at strobe_at
+let dac_delay_ns = 1e9*vecmax(dac_delays)
+let dac_margin_ns = 1e9*vecmin(dac_margins)
+echo "dac_delay_ns = $&dac_delay_ns"
+echo "dac_margin_ns = $&dac_margin_ns"
 
 * MEASUREMENTS WITH START HELD HIGH
 * The second enable is expected to fail, and its old value is cleared first.

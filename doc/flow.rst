@@ -52,7 +52,7 @@ flow/readout_ctrl.sdc holds three clocks.
 Clock      Period   Registers
 =========  =======  ==============================================================================
 ``clk``    1000 ns  reset and START synchronisers, the clock-gate latch and, through the gate, the sequencer
-``ready``  50 ns    the SAR register; its fastest pace in the ADC is one decision in about 70 ns
+``ready``  45 ns    the SAR register, through two delay cells; READY rises at least 50.5 ns apart
 ``start``  1000 ns  the START flag and the CODE register that it loads
 =========  =======  ==============================================================================
 
@@ -61,8 +61,9 @@ Every input is driven by ``sg13g2_buf_4`` and every output carries 10 fF.
 =====================================  ========================================================
 Port                                   Constraint
 =====================================  ========================================================
-COMP                                   input on ``ready``, 45 ns late at most, held 1 ns
-DAC bits, CONV, PRESET                 output on ``ready``, 45 ns, which leaves 5 ns from READY
+COMP                                   input on ``ready``, 44.88 ns late at most and 44.6 ns
+                                       at least, that is 120 ps to 400 ps ahead of READY
+DAC bits, CONV, PRESET                 output on ``ready``, 40 ns, which leaves 5 ns from READY
 EN, PHASE, SEL, TRACK, CODE_Q, DS, DR  output on ``clk``, 500 ns
 DONE, BUSY
 CODE                                   input on ``start``, 500 ns late at most, held 10 ns
@@ -70,8 +71,33 @@ RST_N                                  false path; it asserts at any time and it
                                        reaches the sequencer through a two-flop synchroniser
 =====================================  ========================================================
 
+The figures on ``ready`` and COMP are promises of the analog blocks, each measured at tt,
+slow_cold and fast_hot and held by a row of the project's own:
+
+==============================  =================================  ==============  ============
+Figure                          Bench and figure                   Measured        Taken
+==============================  =================================  ==============  ============
+least lead of COMP over READY   comparator, ``comp_lead_ps``       125 ps          120 ps
+largest lead                    comparator, ``comp_lead_max_ps``   368 ps          400 ps
+shortest READY period           sar_timer, ``shortest_bit_ns``     50.5 ns         45 ns
+READY to the next strobe        sar_timer                          49.7 ns         5 ns to DAC
+==============================  =================================  ==============  ============
+
+The lead is the time from COMP's mid-supply crossing to READY's, in the decisions of the
+comparator bench that change COMP, rising and falling, with inputs of 1 LSB and 0.15 V. A
+lighter load on either output shortens it, so the bench loads COMP with 3 fF and READY with
+2.5 fF and the 1.3 fF of the bit clock's inverter, at or below the routed loads. The flow
+prints the routed loads (``comp_load_ff``, ``ready_load_ff``, the least over its corners from
+``report_net``) and the rows ``comp_load`` and ``ready_load`` hold them at or above the bench's.
+
+COMP leads READY by less than the path from the COMP port through the input buffer and the
+register's input logic. The register is therefore clocked from READY through two
+``sg13g2_dlygate4sd3_1`` cells in the RTL (``sar_clock_delay1`` and ``sar_clock_delay2``),
+which the flow keeps with a don't-touch on the net between them (flow/dont_touch.tcl, run
+before the floorplan removes buffers). The sar_timer takes READY without the delay.
+
 The crossings between the clocks carry no hold check and a bound on their delay, set with
-``set_max_delay -ignore_clock_latency``: 50 ns between ``clk`` and ``ready`` both ways, and
+``set_max_delay -ignore_clock_latency``: 45 ns between ``clk`` and ``ready`` both ways, and
 500 ns between ``clk`` and ``start`` both ways. The sequencer reads the SAR code a cycle after
 its conversion ends and clears the SAR register while READY is still. The START flag enters
 ``clk`` through the two-flop synchroniser, and the CODE register holds still until the launch

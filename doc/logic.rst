@@ -168,8 +168,14 @@ once (all low, DAC word 512), which stops a measurement in any cycle with the sa
 SAR register and presets
 ------------------------
 
-The SAR register is clocked by the comparator's READY and cleared to its first trial (512)
-while no conversion is requested. Each decision keeps or drops the trial bit by COMP and sets
+The SAR register is clocked by the comparator's READY through two of the kit's delay cells
+(``sg13g2_dlygate4sd3_1``, about 1.1 ns at the slow Liberty and 0.48 ns at the fast one) and
+cleared to its first trial (512) while no conversion is requested. COMP leads READY by only
+125 ps at least (comparator bench, fast_hot), less than COMP takes through the input buffer
+and the register's input logic, so the register must take READY later than the comparator
+gives it (note "SAR register timed against a lead that the comparator does not give"). The
+sar_timer takes READY without the delay, which shortens the time left for the array to
+settle by the delay cells and the register, 2.9 ns at most at the slow Liberty. Each decision keeps or drops the trial bit by COMP and sets
 the next one. After the tenth, CONV falls and the register holds the code until the
 sequencer stores it on the next edge.
 

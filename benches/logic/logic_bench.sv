@@ -59,7 +59,7 @@ module logic_bench;
     // from the ranges that the sar_timer and comparator benches measure over the
     // corners (in ps).
     localparam int BIT_SHORTEST = 50500, BIT_LONGEST = 77000;
-    localparam int LEAD_LEAST = 127, LEAD_MOST = 375;
+    localparam int LEAD_LEAST = 125, LEAD_MOST = 386;
     localparam int HIGH_LEAST = 565, HIGH_MOST = 1400;
     int decisions = 0;
     int lead, high;
