@@ -5,13 +5,19 @@ set num_threads=1
 * SOLVER TOLERANCES
 * reltol=1e-4 holds Newton in the latch's regeneration, but it also lowers the charge floor of
 * the truncation error (reltol times chgtol) to 1e-18 C, a few electrons, which takes steps of
-* picoseconds on every node of a few fF. chgtol=5e-14 raises the floor to 5e-18 C, half the
-* default. The XSPICE devices lower trtol to 1 for the whole circuit, and xtrtol keeps the
-* default of 7. former=1 takes the former options for make options.
-if former_options = 0
+* picoseconds on every node of a few fF. chgtol=1e-13 restores the default floor of 1e-17 C.
+* The XSPICE devices lower trtol to 1 for the whole circuit, and xtrtol keeps the default of
+* 7. A run that stops is repeated by the runner with the next set: chgtol=5e-14, then the
+* former options (solver=2).
+if solver_options = 0
+  option chgtol=1e-13
+  set xtrtol=7
+end
+if solver_options = 1
   option chgtol=5e-14
   set xtrtol=7
 end
+echo "solver_options = $&solver_options"
 save v(done) v(xdut.en) v(xdut.ready) v(xdut.xadc.top_p) v(xdut.xadc.top_n) i(vdd) i(vpin_refp) i(vpin_refn)
 + v(ssp) v(ssn) v(srp) v(srn) v(ssp_replica) v(ssn_replica) v(srp_replica) v(srn_replica)
 + v(xdut.xadc.clkc) v(xdut.d8) v(xdut.d7) v(xdut.d6) v(xdut.d5) v(xdut.d4) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0)

@@ -188,3 +188,86 @@ network in the same run, which leaves out the excitation's own start-up.
      - The offset is 534 by the reviewer's estimate; a gap of 7 codes moves the residue by
        at most 0.05 LSB.
      - ``measure`` at every corner.
+
+Review of the SAR register's timing
+-----------------------------------
+
+The SAR register's capture was found timed against a lead of COMP over READY that the
+comparator does not give (note "SAR register timed against a lead that the comparator does
+not give"). Its fix, the delay cells in front of the register's clock and the constraints
+taken from the comparator and sar_timer benches, changed the ADC's timing, so it was reviewed
+by one reviewer who had no part in it and got the specification and the changed design. The
+reviewer ran the flow, the comparator and sar_timer benches at the three corners and at every
+crossing, transistor decks of their own, and the planted fault. The case that started the
+review is S0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 14 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S0
+     - COMP's input delay assumed 5 ns ahead of READY, while the comparator gives 115 to
+       260 ps. Timed under the measured lead, the routed register missed setup by 0.329 ns
+       (slow Liberty) to 0.117 ns (fast).
+     - a wrong bit whenever a decision differs from the one before
+     - Two kept ``sg13g2_dlygate4sd3_1`` cells in front of the register's clock; the
+       constraints take the lead measured with the routed loads; rows on the lead, the
+       READY period and high time, and the routed loads.
+     - ``flow`` (``flow_slack``) and the fault ``sar_clock_bypassed``; ``comparator``,
+       ``sar_timer``; ``measure`` with the routed logic at every corner.
+   * - T1
+     - The lead falls to 113 ps at the crossings ff_cold_bcs and ff_cold_wcs, below the
+       120 ps that the constraints first took from fast_hot.
+     - would fail ``comp_lead`` at those crossings
+     - The constraints and the row take 100 ps.
+     - ``signoff sim benches/crossings/adc.toml comparator --corner ff_cold_bcs``
+   * - T2
+     - At ff_cold_wcs the comparator decides wrong at 1 LSB after 0.15 V of the opposite
+       sign, also on the comparator of the earlier design.
+     - fails the decision at one crossing
+     - None yet; listed in signoff/pending (``comparator_overload``).
+     - ``signoff sim benches/crossings/adc.toml comparator --corner ff_cold_wcs``
+   * - T3
+     - The shortest READY period is 46.4 ns at fs_cold_high (46.25 ns with large inputs),
+       against the 45 ns that the constraints first took from fast_hot.
+     - erodes a margin
+     - The ready clock is timed at 40 ns.
+     - ``signoff sim benches/crossings/adc.toml sar_timer --corner fs_cold_high``
+   * - T4
+     - Nothing checked READY's pulse width, and OpenSTA reports none.
+     - erodes a margin
+     - Row ``ready_high`` at 0.4 ns or more; a transistor run of READY through the delay
+       cells and clock buffers kept 0.51 ns at the flops (ff_cold_wcs).
+     - ``sar_timer`` at every corner.
+   * - T5
+     - The flow's note gave the earlier constraints and slacks.
+     - documentation
+     - Rewritten from the present run.
+     - doc/flow.rst
+   * - T6
+     - The failure note, the constraints and the rows gave different lead figures.
+     - documentation
+     - One set of figures, in the constraints and the note.
+     - ``tests/test_flow.py`` checks the constraints against the rows.
+   * - T7
+     - The logic note gave receiver loads of an earlier routing.
+     - documentation
+     - Taken from the present routing.
+     - ``make routed-view`` prints them.
+   * - T8
+     - The fault's header claimed negative setup slack at the fast corner, where it is
+       +0.013 ns; only the slow corner fails.
+     - documentation
+     - Header corrected.
+     - ``sar_clock_bypassed`` fails ``flow_slack`` through the slow corner.
+
+The reviewer found no fault in setup and hold of COMP into every bit at both Liberties, the
+lead against input size (125 ps at fast_hot from 0.1 LSB to 0.3 V), the clear against the
+delayed clock at either end of a conversion, CONV's later fall, and the don't-touch with and
+without the fault. Not checked: mismatch samples of the lead and the READY period, array
+settling after a bit change, RC extraction corners and supply noise.

@@ -52,7 +52,7 @@ flow/readout_ctrl.sdc holds three clocks.
 Clock      Period   Registers
 =========  =======  ==============================================================================
 ``clk``    1000 ns  reset and START synchronisers, the clock-gate latch and, through the gate, the sequencer
-``ready``  45 ns    the SAR register, through two delay cells; READY rises at least 50.5 ns apart
+``ready``  40 ns    the SAR register, through two delay cells; READY rises at least 46.4 ns apart
 ``start``  1000 ns  the START flag and the CODE register that it loads
 =========  =======  ==============================================================================
 
@@ -61,9 +61,9 @@ Every input is driven by ``sg13g2_buf_4`` and every output carries 10 fF.
 =====================================  ========================================================
 Port                                   Constraint
 =====================================  ========================================================
-COMP                                   input on ``ready``, 44.88 ns late at most and 44.6 ns
-                                       at least, that is 120 ps to 400 ps ahead of READY
-DAC bits, CONV, PRESET                 output on ``ready``, 40 ns, which leaves 5 ns from READY
+COMP                                   input on ``ready``, 39.9 ns late at most and 39.6 ns
+                                       at least, that is 100 ps to 400 ps ahead of READY
+DAC bits, CONV, PRESET                 output on ``ready``, 35 ns, which leaves 5 ns from READY
 EN, PHASE, SEL, TRACK, CODE_Q, DS, DR  output on ``clk``, 500 ns
 DONE, BUSY
 CODE                                   input on ``start``, 500 ns late at most, held 10 ns
@@ -77,11 +77,18 @@ slow_cold and fast_hot and held by a row of the project's own:
 ==============================  =================================  ==============  ============
 Figure                          Bench and figure                   Measured        Taken
 ==============================  =================================  ==============  ============
-least lead of COMP over READY   comparator, ``comp_lead_ps``       125 ps          120 ps
+least lead of COMP over READY   comparator, ``comp_lead_ps``       125 ps          100 ps
 largest lead                    comparator, ``comp_lead_max_ps``   368 ps          400 ps
-shortest READY period           sar_timer, ``shortest_bit_ns``     50.5 ns         45 ns
-READY to the next strobe        sar_timer                          49.7 ns         5 ns to DAC
+shortest READY period           sar_timer, ``shortest_bit_ns``     50.5 ns         40 ns
+shortest READY high time        sar_timer, ``ready_high_ns``       0.565 ns        row, 0.4 ns
 ==============================  =================================  ==============  ============
+
+The measured figures are the least (or largest) over tt, slow_cold and fast_hot. At the
+crossings of doc/crossings.rst the lead falls to 113 ps (ff_cold_bcs and ff_cold_wcs) and the
+period to 46.4 ns (fs_cold_high), both inside what the constraints take. OpenSTA here reports
+no pulse width check, so the row ``ready_high`` stands in for it. The flops need 0.21 ns at
+most at a sharp clock edge (slow Liberty), and a transistor run of READY through the delay
+cells and the clock buffers at ff_cold_wcs kept 0.51 ns at the flops (design review, T4).
 
 The lead is the time from COMP's mid-supply crossing to READY's, in the decisions of the
 comparator bench that change COMP, rising and falling, with inputs of 1 LSB and 0.15 V. A
@@ -97,7 +104,7 @@ which the flow keeps with a don't-touch on the net between them (flow/dont_touch
 before the floorplan removes buffers). The sar_timer takes READY without the delay.
 
 The crossings between the clocks carry no hold check and a bound on their delay, set with
-``set_max_delay -ignore_clock_latency``: 45 ns between ``clk`` and ``ready`` both ways, and
+``set_max_delay -ignore_clock_latency``: 40 ns between ``clk`` and ``ready`` both ways, and
 500 ns between ``clk`` and ``start`` both ways. The sequencer reads the SAR code a cycle after
 its conversion ends and clears the SAR register while READY is still. The START flag enters
 ``clk`` through the two-flop synchroniser, and the CODE register holds still until the launch

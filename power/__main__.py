@@ -33,7 +33,7 @@ SUMS = {"measure": {"energy_nj": ("energy_nj", "logic_energy_nj"),
 # Corners where the measure bench adds the logic, those of the row average_power
 LOGIC_CORNERS = {"tt"}
 # Parameters of the whole-circuit decks that a run may set (signoff sim --at)
-PARAMETERS = ["rs", "rref", "code", "former"]
+PARAMETERS = ["rs", "rref", "code", "solver"]
 
 
 def write_netlist(work, target):

@@ -3,7 +3,7 @@ import tempfile
 import unittest
 from pathlib import Path
 
-from trim.measurement import SimulationError, figures, measure
+from trim.measurement import SimulationError, figures, measure, solver_levels
 from trim.procedure import TrimError, relative_current, search
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -126,6 +126,48 @@ class Measure(unittest.TestCase):
     def test_garbled_output_fails(self):
         with self.assertRaises(SimulationError):
             self.run_fake("ngspice_garbled.log")
+
+
+class SolverLadder(unittest.TestCase):
+
+    def run_fake(self, stop_below):
+        with tempfile.TemporaryDirectory() as folder:
+            bin_folder = Path(folder) / "bin"
+            bin_folder.mkdir()
+            (bin_folder / "ngspice").symlink_to(CASES / "fake_ngspice_stops")
+            saved = dict(os.environ)
+            os.environ.update(PATH=f"{bin_folder}:{saved['PATH']}",
+                              FAKE_LOG=str(CASES / "ngspice_good.log"), FAKE_SOLVER=str(stop_below))
+            try:
+                reading = measure(Path(folder) / "run", "header.lib", "cells.sp", code=16)
+                run = Path(folder) / "run"
+                return reading, sorted(path.name for path in run.glob("run_solver*.log")), \
+                    (run / "run.sp").read_text()
+            finally:
+                os.environ.clear()
+                os.environ.update(saved)
+
+    def test_first_options_kept(self):
+        reading, stopped, deck = self.run_fake(0)
+        self.assertEqual(reading, (-211, 870))
+        self.assertEqual(stopped, [])
+        self.assertTrue(deck.rstrip().endswith(".param solver=0\n.end"))
+
+    def test_stop_takes_the_next_options(self):
+        reading, stopped, deck = self.run_fake(2)
+        self.assertEqual(reading, (-211, 870))
+        self.assertEqual(stopped, ["run_solver0.log", "run_solver1.log"])
+        self.assertTrue(deck.rstrip().endswith(".param solver=2\n.end"))
+
+    def test_stop_with_every_option_fails(self):
+        with self.assertRaises(SimulationError):
+            self.run_fake(3)
+
+    def test_levels(self):
+        whole = "title\n.include /x/benches/whole_circuit.sp\n.param rs=5k\n.end\n"
+        self.assertEqual(solver_levels(whole), [0, 1, 2])
+        self.assertEqual(solver_levels(whole.replace("rs=5k", "rs=5k solver=1")), [1, 2])
+        self.assertEqual(solver_levels("title\n.include logic.sp\n.end\n"), [None])
 
 
 if __name__ == "__main__":

@@ -4,9 +4,11 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .measurement import SimulationError, measure
+from .measurement import ROOT, SimulationError, figures, local_views, measure, ngspice
 from .procedure import TrimError, fraction, search
+from power.simulation import failed_measures
 
+ZERO_DECK = ROOT / "benches" / "zero.sp"
 RREF = 10e3
 RATIO_POINTS = {"0p1": 0.1, "0p5": 0.5, "1p0": 1.0}
 TRIM_SHARE = 0.5
@@ -52,13 +54,33 @@ def ratio(folder, header, netlist, code, trim_reading):
         print(f"error_{name}_pct = {100 * (ds / dr - share):.4f}")
 
 
+def zero(folder, header, netlist):
+    """The sensor difference at Rs = 0 before trim, from benches/zero.sp."""
+    title, body = ZERO_DECK.read_text().split("\n", 1)
+    body = body.replace("$ROOT", str(ROOT))
+    text = f"{title}\n.include {header}\n.include {netlist}\n{body}"
+    code, log = ngspice(folder / "zero", local_views(folder / "zero", text))
+    if code != 0:
+        raise SimulationError(f"ngspice exited with {code} in {folder / 'zero'}")
+    unexpected = [name for name in failed_measures(log) if name != "t_second_enable"]
+    if unexpected:
+        raise SimulationError(f"failed measures {', '.join(unexpected)} in {folder / 'zero'}")
+    values = figures(log, ["ds", "dr", "sensor_difference_lsb", "solver_options"])
+    for name in ("ds", "dr", "sensor_difference_lsb", "solver_options"):
+        print(f"{name} = {int(values[name])}")
+
+
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m trim")
-    parser.add_argument("task", choices=["landing", "ratio"],
-                        help="landing: the trim alone; ratio: the trim, then the ratio points")
+    parser.add_argument("task", choices=["landing", "ratio", "zero"],
+                        help="landing: the trim alone; ratio: the trim, then the ratio points; "
+                             "zero: one measurement at Rs = 0 before trim")
     task = parser.parse_args().task
     folder, header, netlist = environment()
     try:
+        if task == "zero":
+            zero(folder, header, netlist)
+            return 0
         code, reading = trimmed(folder, header, netlist)
         if task == "ratio":
             ratio(folder, header, netlist, code, reading)

@@ -7,6 +7,11 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "measure_rtl.sp"
 VIEW = re.compile(r'sim_args=\["([^"]+\.vvp)"\]')
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
+# Whole-circuit solver options from the fastest to the former ones (benches/readings.sp)
+WHOLE_CIRCUIT = "benches/whole_circuit.sp"
+SOLVER_LEVELS = [0, 1, 2]
+SOLVER_CHOSEN = re.compile(r"^\.param\b.*\bsolver=(\d)\b", re.MULTILINE)
+STOP = re.compile(r"Timestep too small; time = (\S+?),")
 
 
 class SimulationError(Exception):
@@ -38,16 +43,42 @@ def deck(header, netlist, parameters):
             f".param {overrides}\n.end\n")
 
 
+def solver_levels(text):
+    """The solver options that a deck runs through, none unless it is a whole-circuit deck.
+
+    A deck whose parameters already set the options starts the ladder there.
+    """
+    if WHOLE_CIRCUIT not in text:
+        return [None]
+    chosen = SOLVER_CHOSEN.findall(text)
+    return SOLVER_LEVELS[SOLVER_LEVELS.index(int(chosen[-1])):] if chosen else SOLVER_LEVELS
+
+
 def ngspice(folder, text):
-    """Runs the deck TEXT as FOLDER/run.sp on one thread; returns the exit code and the log."""
+    """Runs the deck TEXT as FOLDER/run.sp on one thread; returns the exit code and the log.
+
+    A whole-circuit deck that stops with too small a timestep is run again with the next
+    solver options, and the log of each stopped run is kept beside it.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(text)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
+    levels = solver_levels(text)
+    for level in levels:
+        deck_text = text
+        if level is not None:
+            deck_text = re.sub(r"\n\.end\s*$", f"\n.param solver={level}\n.end\n", text)
+        (folder / "run.sp").write_text(deck_text)
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
+                                capture_output=True, text=True)
+        log = result.stdout + result.stderr
+        (folder / "run.log").write_text(log)
+        stop = STOP.search(log)
+        if not stop or level == levels[-1]:
+            break
+        (folder / f"run_solver{level}.log").write_text(log)
+        print(f"note: the run in {folder.name} stopped at {float(stop.group(1)) * 1e6:.2f} us with "
+              f"solver options {level} and was repeated with options {level + 1}")
     return result.returncode, log
 
 

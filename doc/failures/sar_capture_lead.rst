@@ -23,13 +23,16 @@ Fix:
   0.48 ns at the fast one. The sar_timer keeps the undelayed READY. The cells carry a keep
   attribute for synthesis, and the flow sets them don't-touch before the floorplan removes
   buffers (flow/dont_touch.tcl).
-- The comparator bench measures the lead with COMP and READY loaded as the routed logic
-  loads them: 127 ps at least (fast_hot) and 375 ps at most (slow_cold). The constraints
-  take 125 ps and 400 ps, and the rows ``comp_lead`` and ``comp_lead_max`` hold the
-  comparator to them. The rows ``comp_load`` and ``ready_load`` hold the routed loads to
-  those of the bench.
-- The ready clock is timed at 45 ns, below the shortest time of 50.5 ns between two READY
-  rises that the sar_timer bench measures at fast_hot (row ``ready_period``).
+- The comparator bench measures the lead with COMP and READY loaded no more than the routed
+  logic loads them, because a lighter load gives a shorter lead: 125 ps at least at
+  fast_hot and 368 ps at most at slow_cold, and 113 ps at the crossings ff_cold_bcs and
+  ff_cold_wcs. The constraints take 100 ps and 400 ps, and the rows ``comp_lead`` and
+  ``comp_lead_max`` hold the comparator to them. The rows ``comp_load`` and ``ready_load``
+  hold the routed loads at or above those of the bench.
+- The ready clock is timed at 40 ns, below the shortest time between two READY rises that
+  the sar_timer bench measures, 50.5 ns at fast_hot and 46.4 ns at the crossing
+  fs_cold_high (row ``ready_period``). The row ``ready_high`` holds READY's high time at
+  0.4 ns or more against the flops' minimum pulse width, which OpenSTA here does not check.
 
 With the delay cells the flow meets setup on COMP with 0.83 ns of slack at the slow corner
 and 0.44 ns at the fast one (``python3 -m flow``). The planted fault ``sar_clock_bypassed``
