@@ -22,7 +22,12 @@ save v(done) v(xdut.en) v(xdut.ready) v(xdut.xadc.top_p) v(xdut.xadc.top_n) i(vd
 + v(ssp) v(ssn) v(srp) v(srn) v(ssp_replica) v(ssn_replica) v(srp_replica) v(srn_replica)
 + v(xdut.xadc.clkc) v(xdut.d8) v(xdut.d7) v(xdut.d6) v(xdut.d5) v(xdut.d4) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0)
 + v(xdut.track) v(ds0) v(dr0) v(ds1) v(dr1) v(ds2) v(dr2) v(ds3) v(dr3) v(ds4) v(dr4) v(ds5) v(dr5) v(ds6) v(dr6) v(ds7) v(dr7) v(ds8) v(dr8) v(ds9) v(dr9) v(ds10) v(dr10)
-tran 100n 58u uic
+* The run ends after the reading of DS and DR, unless the deck asks for the idle window.
+if idle_readings = 1
+  tran 100n 58u uic
+else
+  tran 100n 52u uic
+end
 
 * OUTPUT WORDS
 meas tran t_enable when v(xdut.en)=0.6 rise=1
@@ -182,16 +187,18 @@ let disturbance_lsb = vecmax(residues)/lsb
 echo "disturbance_lsb = $&disturbance_lsb"
 
 * POWER AT 1 KS/S
-meas tran supply_charge integ i(vdd) from=$&t_enable to=$&t_done
-meas tran refp_charge integ i(vpin_refp) from=$&t_enable to=$&t_done
-meas tran refn_charge integ i(vpin_refn) from=$&t_enable to=$&t_done
-meas tran supply_idle avg i(vdd) from=52u to=58u
-meas tran refp_idle avg i(vpin_refp) from=52u to=58u
-meas tran refn_idle avg i(vpin_refn) from=52u to=58u
-let energy_nj = -(supply_charge*supply_v + refp_charge*0.9 + refn_charge*0.3)*1e9
-let idle_uw = -(supply_idle*supply_v + refp_idle*0.9 + refn_idle*0.3)*1e6
-let power_uw = energy_nj + idle_uw*(1 - (t_done - t_enable)/1m)
-echo "energy_nj = $&energy_nj"
-echo "idle_uw = $&idle_uw"
-echo "power_uw = $&power_uw"
+if idle_readings = 1
+  meas tran supply_charge integ i(vdd) from=$&t_enable to=$&t_done
+  meas tran refp_charge integ i(vpin_refp) from=$&t_enable to=$&t_done
+  meas tran refn_charge integ i(vpin_refn) from=$&t_enable to=$&t_done
+  meas tran supply_idle avg i(vdd) from=52u to=58u
+  meas tran refp_idle avg i(vpin_refp) from=52u to=58u
+  meas tran refn_idle avg i(vpin_refn) from=52u to=58u
+  let energy_nj = -(supply_charge*supply_v + refp_charge*0.9 + refn_charge*0.3)*1e9
+  let idle_uw = -(supply_idle*supply_v + refp_idle*0.9 + refn_idle*0.3)*1e6
+  let power_uw = energy_nj + idle_uw*(1 - (t_done - t_enable)/1m)
+  echo "energy_nj = $&energy_nj"
+  echo "idle_uw = $&idle_uw"
+  echo "power_uw = $&power_uw"
+end
 .endc

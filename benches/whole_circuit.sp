@@ -5,8 +5,8 @@
 .include ../spice/adc.sp
 .include ../spice/readout.sp
 .include network.sp
-.param start_time=1.2u solver=0
-.csparam supply_v={vdd} rs_ohm={rs} rref_ohm={rref} solver_options={solver}
+.param start_time=1.2u solver=0 idle_window=0
+.csparam supply_v={vdd} rs_ohm={rs} rref_ohm={rref} solver_options={solver} idle_readings={idle_window}
 
 * SUPPLY AND REFERENCES
 * The supply ramps up in 0.2 us and the run starts from zero (uic), because

@@ -364,3 +364,43 @@ at wcs and 105 C with slow NMOS devices. Its resistor is now 128 kOhm in place o
 the present resistor, where both were run; a shorter resistor only adds decisions at the other
 corners. Every other row holds at every crossing, with the common-mode shift nearest its
 limit at sf_hot_low (-0.43 LSB).
+
+SAR register timing
+-------------------
+
+The logic's constraints take COMP's lead over READY and READY's period from the comparator
+and sar_timer benches (note "Logic flow", section "Constraints"). Both benches ran once at
+every crossing with the rows ``comp_lead`` (at least 100 ps), ``ready_period`` (at least
+40 ns) and ``ready_high`` (at least 0.4 ns) of ``benches/crossings/adc.toml``:
+
+.. code-block:: sh
+
+   signoff sim benches/crossings/adc.toml comparator sar_timer --corner NAME --samples 0
+
+===============  ==============  ==============  =========  =========
+Corner           Least lead      Largest lead    Shortest   READY high
+                 (ps)            (ps)            bit (ns)   (ns)
+===============  ==============  ==============  =========  =========
+tt                          173             219       61.5      0.848
+slow_cold                   286             368       77.0      1.403
+fast_hot                    125             153       50.5      0.565
+ss_hot_bcs                  289             361       54.1      1.383
+ff_cold_wcs      wrong decision  wrong decision       71.5      0.531
+ss_cold_bcs                 286             367       54.2      1.410
+ff_hot_wcs                  125             153       73.7      0.558
+ff_cold_bcs                 113             142       49.0      0.537
+ss_hot_wcs                  287             361       77.5      1.374
+fs_cold_low                 217             288       48.2      1.138
+fs_cold_high                134             175       46.4      0.694
+fs_hot_low                  220             286       70.6      1.097
+fs_hot_high                 148             192       68.7      0.722
+sf_cold_low                 236             284       55.8      1.056
+sf_cold_high                140             171       52.5      0.654
+sf_hot_low                  233             276       82.9      1.021
+sf_hot_high                 153             183       78.9      0.685
+===============  ==============  ==============  =========  =========
+
+The least lead, 113 ps at ff_cold_bcs, and the shortest period, 46.4 ns at fs_cold_high, lie
+inside what the constraints take. At ff_cold_wcs the comparator decides 1 LSB wrong after
+0.15 V of the opposite sign, so no lead is printed there. The comparator of the earlier design
+did the same, and the case stands in signoff/pending (``comparator_overload``).

@@ -35,6 +35,9 @@ the co-simulation that toggled every 0.5 ns. It bounded the steps, but Icarus th
 of steps that ngspice later rejected, and the runs ended with "time reversal" errors.
 
 With the pacing, looser tolerances still stopped now and then, in the latch's regeneration
-with steps below 0.1 ns, so they were given up (see "Simulation options"). The whole-circuit
-runs keep reltol=1e-4 and trtol=1, and with the pacing they have run to the end at tt,
-slow_cold and fast_hot and in ten mismatch samples of the zero bench.
+with steps below 0.1 ns. Later, with ``xtrtol=7`` and ``chgtol=1e-13`` (note "Simulation
+options"), two of the zero bench's ten seeds stopped at the first strobe of a conversion,
+where a step of about 250 ps spans the start of the strobe, and a different seed stopped with
+each other set. The whole-circuit runner now repeats a stopped run with ``chgtol=5e-14`` and
+then with the former options (reltol=1e-4, trtol=1), which have run to the end at every corner
+and seed so far.
