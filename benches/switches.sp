@@ -5,6 +5,7 @@ Sampling and multiplexer switches: on-resistance from 0 to 0.65 V
 .include $ROOT/spice/bottom_switch.sp
 .include $ROOT/spice/sampling_phases.sp
 .include $ROOT/spice/cdac_array.sp
+.include $ROOT/spice/inverter.sp
 
 * SUPPLY AND CONTROL
 * The supply ramps from zero and the run starts from zero node voltages, because a bootstrap
@@ -75,8 +76,9 @@ Vzero_n zero_n 0 0.89
 
 * LEAKAGE OF THE MULTIPLEXER
 * The sensor pair is selected and each pin has its own source. The selected pins sit at 0.65 V
-* against 0 on the off pins, then the other way round. INP and INN are left to the multiplexer,
-* so whatever leaks into them is drawn through the selected pins.
+* against 0 on the off pins, then the other way round. INP and INN carry the ADC's input as
+* the adc level builds it, tracking with PRESET low, so whatever the multiplexer or the ADC
+* leaks into them is drawn through the selected pins.
 XLEAK_LOW VDD sel_sensor high_ssp high_ssn low_srp low_srn leak_low_inp leak_low_inn VDD 0 sense_mux
 Vhigh_ssp high_ssp 0 0.65
 Vhigh_ssn high_ssn 0 0.65
@@ -87,6 +89,57 @@ Vlow_ssp low_ssp 0 0
 Vlow_ssn low_ssn 0 0
 Vhigh_srp high_srp 0 0.65
 Vhigh_srn high_srn 0 0.65
+
+* ADC INPUT ON THE LEAKAGE INSTANCES
+* The DAC bits are held low, because the decoders keep every reference switch off while
+* tracking whatever the code. The comparator's gates are its 90 fF on each top plate.
+XLOW_PHASES EN TRACK low_top_on low_bottom_on low_ref_on low_ref_on_n VDD 0 sampling_phases
+XLOW_BOOT_BOTTOM_P low_bottom_on leak_low_inp low_gate_bottom_p VDD 0 bootstrap
+XLOW_BOOT_BOTTOM_N low_bottom_on leak_low_inn low_gate_bottom_n VDD 0 bootstrap
+XLOW_BOOT_TOP_P low_top_on leak_low_inn low_gate_top_p VDD 0 bootstrap
+XLOW_BOOT_TOP_N low_top_on leak_low_inp low_gate_top_n VDD 0 bootstrap
+XLOW_PRESET_INVERTER 0 low_preset_n VDD 0 inverter
+XLOW_TOP_P low_gate_top_p low_ref_on 0 low_preset_n VREFP leak_low_inn low_top_p low_lsb_p VREFN VDD 0 top_switch
+XLOW_TOP_N low_gate_top_n low_ref_on 0 low_preset_n VREFN leak_low_inp low_top_n low_lsb_n VREFN VDD 0 top_switch
+XLOW_BIT9 0 low_ref_on low_ref_on_n low_gate_bottom_p low_gate_bottom_n leak_low_inp leak_low_inn VREFP VREFN low_bottom_p9 low_bottom_n9 VDD 0 bottom_switch
+XLOW_BIT8 0 low_ref_on low_ref_on_n low_gate_bottom_p low_gate_bottom_n leak_low_inp leak_low_inn VREFP VREFN low_bottom_p8 low_bottom_n8 VDD 0 bottom_switch
+XLOW_BIT7 0 low_ref_on low_ref_on_n low_gate_bottom_p low_gate_bottom_n leak_low_inp leak_low_inn VREFP VREFN low_bottom_p7 low_bottom_n7 VDD 0 bottom_switch
+XLOW_BIT6 0 low_ref_on low_ref_on_n low_gate_bottom_p low_gate_bottom_n leak_low_inp leak_low_inn VREFP VREFN low_bottom_p6 low_bottom_n6 VDD 0 bottom_switch
+XLOW_BIT5 0 low_ref_on low_ref_on_n low_gate_bottom_p low_gate_bottom_n leak_low_inp leak_low_inn VREFP VREFN low_bottom_p5 low_bottom_n5 VDD 0 bottom_switch
+XLOW_BIT4 0 low_ref_on low_ref_on_n low_gate_bottom_p low_gate_bottom_n VREFN VREFN VREFP VREFN low_bottom_p4 low_bottom_n4 VDD 0 bottom_switch
+XLOW_BIT3 0 low_ref_on low_ref_on_n low_gate_bottom_p low_gate_bottom_n VREFN VREFN VREFP VREFN low_bottom_p3 low_bottom_n3 VDD 0 bottom_switch
+XLOW_BIT2 0 low_ref_on low_ref_on_n low_gate_bottom_p low_gate_bottom_n VREFN VREFN VREFP VREFN low_bottom_p2 low_bottom_n2 VDD 0 bottom_switch
+XLOW_BIT1 0 low_ref_on low_ref_on_n low_gate_bottom_p low_gate_bottom_n VREFN VREFN VREFP VREFN low_bottom_p1 low_bottom_n1 VDD 0 bottom_switch
+XLOW_BIT0 0 low_ref_on low_ref_on_n low_gate_bottom_p low_gate_bottom_n VREFN VREFN VREFP VREFN low_bottom_p0 low_bottom_n0 VDD 0 bottom_switch
+XLOW_TERM 0 low_ref_on low_ref_on_n low_gate_bottom_p low_gate_bottom_n VREFN VREFN VREFP VREFN low_term_p low_term_n VDD 0 bottom_switch
+XLOW_ARRAY_P low_top_p low_lsb_p low_bottom_p9 low_bottom_p8 low_bottom_p7 low_bottom_p6 low_bottom_p5 low_bottom_p4 low_bottom_p3 low_bottom_p2 low_bottom_p1 low_bottom_p0 low_term_p VDD 0 cdac_array
+XLOW_ARRAY_N low_top_n low_lsb_n low_bottom_n9 low_bottom_n8 low_bottom_n7 low_bottom_n6 low_bottom_n5 low_bottom_n4 low_bottom_n3 low_bottom_n2 low_bottom_n1 low_bottom_n0 low_term_n VDD 0 cdac_array
+Clow_comparator_p low_top_p 0 90f
+Clow_comparator_n low_top_n 0 90f
+
+XHIGH_PHASES EN TRACK high_top_on high_bottom_on high_ref_on high_ref_on_n VDD 0 sampling_phases
+XHIGH_BOOT_BOTTOM_P high_bottom_on leak_high_inp high_gate_bottom_p VDD 0 bootstrap
+XHIGH_BOOT_BOTTOM_N high_bottom_on leak_high_inn high_gate_bottom_n VDD 0 bootstrap
+XHIGH_BOOT_TOP_P high_top_on leak_high_inn high_gate_top_p VDD 0 bootstrap
+XHIGH_BOOT_TOP_N high_top_on leak_high_inp high_gate_top_n VDD 0 bootstrap
+XHIGH_PRESET_INVERTER 0 high_preset_n VDD 0 inverter
+XHIGH_TOP_P high_gate_top_p high_ref_on 0 high_preset_n VREFP leak_high_inn high_top_p high_lsb_p VREFN VDD 0 top_switch
+XHIGH_TOP_N high_gate_top_n high_ref_on 0 high_preset_n VREFN leak_high_inp high_top_n high_lsb_n VREFN VDD 0 top_switch
+XHIGH_BIT9 0 high_ref_on high_ref_on_n high_gate_bottom_p high_gate_bottom_n leak_high_inp leak_high_inn VREFP VREFN high_bottom_p9 high_bottom_n9 VDD 0 bottom_switch
+XHIGH_BIT8 0 high_ref_on high_ref_on_n high_gate_bottom_p high_gate_bottom_n leak_high_inp leak_high_inn VREFP VREFN high_bottom_p8 high_bottom_n8 VDD 0 bottom_switch
+XHIGH_BIT7 0 high_ref_on high_ref_on_n high_gate_bottom_p high_gate_bottom_n leak_high_inp leak_high_inn VREFP VREFN high_bottom_p7 high_bottom_n7 VDD 0 bottom_switch
+XHIGH_BIT6 0 high_ref_on high_ref_on_n high_gate_bottom_p high_gate_bottom_n leak_high_inp leak_high_inn VREFP VREFN high_bottom_p6 high_bottom_n6 VDD 0 bottom_switch
+XHIGH_BIT5 0 high_ref_on high_ref_on_n high_gate_bottom_p high_gate_bottom_n leak_high_inp leak_high_inn VREFP VREFN high_bottom_p5 high_bottom_n5 VDD 0 bottom_switch
+XHIGH_BIT4 0 high_ref_on high_ref_on_n high_gate_bottom_p high_gate_bottom_n VREFN VREFN VREFP VREFN high_bottom_p4 high_bottom_n4 VDD 0 bottom_switch
+XHIGH_BIT3 0 high_ref_on high_ref_on_n high_gate_bottom_p high_gate_bottom_n VREFN VREFN VREFP VREFN high_bottom_p3 high_bottom_n3 VDD 0 bottom_switch
+XHIGH_BIT2 0 high_ref_on high_ref_on_n high_gate_bottom_p high_gate_bottom_n VREFN VREFN VREFP VREFN high_bottom_p2 high_bottom_n2 VDD 0 bottom_switch
+XHIGH_BIT1 0 high_ref_on high_ref_on_n high_gate_bottom_p high_gate_bottom_n VREFN VREFN VREFP VREFN high_bottom_p1 high_bottom_n1 VDD 0 bottom_switch
+XHIGH_BIT0 0 high_ref_on high_ref_on_n high_gate_bottom_p high_gate_bottom_n VREFN VREFN VREFP VREFN high_bottom_p0 high_bottom_n0 VDD 0 bottom_switch
+XHIGH_TERM 0 high_ref_on high_ref_on_n high_gate_bottom_p high_gate_bottom_n VREFN VREFN VREFP VREFN high_term_p high_term_n VDD 0 bottom_switch
+XHIGH_ARRAY_P high_top_p high_lsb_p high_bottom_p9 high_bottom_p8 high_bottom_p7 high_bottom_p6 high_bottom_p5 high_bottom_p4 high_bottom_p3 high_bottom_p2 high_bottom_p1 high_bottom_p0 high_term_p VDD 0 cdac_array
+XHIGH_ARRAY_N high_top_n high_lsb_n high_bottom_n9 high_bottom_n8 high_bottom_n7 high_bottom_n6 high_bottom_n5 high_bottom_n4 high_bottom_n3 high_bottom_n2 high_bottom_n1 high_bottom_n0 high_term_n VDD 0 cdac_array
+Chigh_comparator_p high_top_p 0 90f
+Chigh_comparator_n high_top_n 0 90f
 
 * BREAK BEFORE MAKE
 * Both pairs are precharged while EN is low, and each change of pair is between two boosted
@@ -177,14 +230,23 @@ let cs = abs(charge[300] - charge[190])/0.1
 
 * LEAKAGE
 * A selected pin is read 3 us after its pair turns on, the earliest sample after a change of
-* pair, and once settled. Its current flows through the switch and the sensor network.
-let leak_selected = 0
-foreach source vhigh_ssp vhigh_ssn vlow_ssp vlow_ssn
+* pair, and once settled. Its current flows through the switch and the sensor network. The
+* largest is also printed for the pins at 0.65 V and at 0 V apart.
+let leak_high = 0
+foreach source vhigh_ssp vhigh_ssn
   foreach instant 3100 5995
     let r = abs(i($source)[$instant])
-    let leak_selected = (leak_selected + r + abs(leak_selected - r))/2
+    let leak_high = (leak_high + r + abs(leak_high - r))/2
   end
 end
+let leak_low = 0
+foreach source vlow_ssp vlow_ssn
+  foreach instant 3100 5995
+    let r = abs(i($source)[$instant])
+    let leak_low = (leak_low + r + abs(leak_low - r))/2
+  end
+end
+let leak_selected = (leak_high + leak_low + abs(leak_high - leak_low))/2
 let leak_off = 0
 foreach source vlow_srp vlow_srn vhigh_srp vhigh_srn
   let r = abs(i($source)[5995])
@@ -216,5 +278,9 @@ let leak_off_pa = leak_off*1e12
 let leak_selected_pa = leak_selected*1e12
 echo "leak_mux_max_pa = $&leak_off_pa"
 echo "leak_selected_max_pa = $&leak_selected_pa"
+let leak_high_pa = leak_high*1e12
+let leak_low_pa = leak_low*1e12
+echo "leak_selected_high_pa = $&leak_high_pa"
+echo "leak_selected_low_pa = $&leak_low_pa"
 .endc
 .end
