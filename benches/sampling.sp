@@ -81,21 +81,21 @@ XBOOT_TOP_P top_on INN gate_top_p VDD 0 bootstrap
 XBOOT_TOP_N top_on INP gate_top_n VDD 0 bootstrap
 
 * TOP PLATES
-XTOP_P gate_top_p ref_on 0 VDD VREFP INN top_p lsb_p VREFN VDD 0 top_switch
-XTOP_N gate_top_n ref_on 0 VDD VREFN INP top_n lsb_n VREFN VDD 0 top_switch
+XTOP_P top_on gate_top_p ref_on 0 VDD VREFP INN top_p lsb_p VREFN VDD 0 top_switch
+XTOP_N top_on gate_top_n ref_on 0 VDD VREFN INP top_n lsb_n VREFN VDD 0 top_switch
 
 * BOTTOM PLATES
 XBIT9 D9 ref_on ref_on_n gate_bottom_p gate_bottom_n INP INN VREFP VREFN bottom_p9 bottom_n9 VDD 0 bottom_switch
 XBIT8 D8 ref_on ref_on_n gate_bottom_p gate_bottom_n INP INN VREFP VREFN bottom_p8 bottom_n8 VDD 0 bottom_switch
-XBIT7 D7 ref_on ref_on_n gate_bottom_p gate_bottom_n INP INN VREFP VREFN bottom_p7 bottom_n7 VDD 0 bottom_switch
-XBIT6 D6 ref_on ref_on_n gate_bottom_p gate_bottom_n INP INN VREFP VREFN bottom_p6 bottom_n6 VDD 0 bottom_switch
-XBIT5 D5 ref_on ref_on_n gate_bottom_p gate_bottom_n INP INN VREFP VREFN bottom_p5 bottom_n5 VDD 0 bottom_switch
-XBIT4 D4 ref_on ref_on_n gate_bottom_p gate_bottom_n VREFN VREFN VREFP VREFN bottom_p4 bottom_n4 VDD 0 bottom_switch
-XBIT3 D3 ref_on ref_on_n gate_bottom_p gate_bottom_n VREFN VREFN VREFP VREFN bottom_p3 bottom_n3 VDD 0 bottom_switch
-XBIT2 D2 ref_on ref_on_n gate_bottom_p gate_bottom_n VREFN VREFN VREFP VREFN bottom_p2 bottom_n2 VDD 0 bottom_switch
-XBIT1 D1 ref_on ref_on_n gate_bottom_p gate_bottom_n VREFN VREFN VREFP VREFN bottom_p1 bottom_n1 VDD 0 bottom_switch
-XBIT0 D0 ref_on ref_on_n gate_bottom_p gate_bottom_n VREFN VREFN VREFP VREFN bottom_p0 bottom_n0 VDD 0 bottom_switch
-XTERM 0 ref_on ref_on_n gate_bottom_p gate_bottom_n VREFN VREFN VREFP VREFN term_p term_n VDD 0 bottom_switch
+XBIT7 D7 ref_on ref_on_n gate_bottom_p gate_bottom_n INP INN VREFP VREFN bottom_p7 bottom_n7 VDD 0 bottom_switch scale=0.3
+XBIT6 D6 ref_on ref_on_n gate_bottom_p gate_bottom_n INP INN VREFP VREFN bottom_p6 bottom_n6 VDD 0 bottom_switch scale=0.3
+XBIT5 D5 ref_on ref_on_n gate_bottom_p gate_bottom_n INP INN VREFP VREFN bottom_p5 bottom_n5 VDD 0 bottom_switch scale=0.3
+XBIT4 D4 ref_on ref_on_n bottom_on bottom_on VREFN VREFN VREFP VREFN bottom_p4 bottom_n4 VDD 0 bottom_switch
+XBIT3 D3 ref_on ref_on_n bottom_on bottom_on VREFN VREFN VREFP VREFN bottom_p3 bottom_n3 VDD 0 bottom_switch
+XBIT2 D2 ref_on ref_on_n bottom_on bottom_on VREFN VREFN VREFP VREFN bottom_p2 bottom_n2 VDD 0 bottom_switch
+XBIT1 D1 ref_on ref_on_n bottom_on bottom_on VREFN VREFN VREFP VREFN bottom_p1 bottom_n1 VDD 0 bottom_switch
+XBIT0 D0 ref_on ref_on_n bottom_on bottom_on VREFN VREFN VREFP VREFN bottom_p0 bottom_n0 VDD 0 bottom_switch
+XTERM 0 ref_on ref_on_n bottom_on bottom_on VREFN VREFN VREFP VREFN term_p term_n VDD 0 bottom_switch
 
 * ARRAYS
 XARRAY_P top_p lsb_p bottom_p9 bottom_p8 bottom_p7 bottom_p6 bottom_p5 bottom_p4 bottom_p3 bottom_p2 bottom_p1 bottom_p0 term_p VDD 0 cdac_array
@@ -110,7 +110,9 @@ Ccomparator_n top_n 0 90f
 .control
 set num_threads=1
 save v(top_p) v(top_n) i(vkick_ssp) i(vkick_ssn) i(vkick_srp) i(vkick_srn)
-tran 1n 18.1u 0 10n uic
+* The step is held to 5 ns, because with 10 ns the solver stopped on VREFP at the crossings
+* ff_cold_wcs and sf_cold_low once the small bits had narrower switches.
+tran 1n 18.1u 0 5n uic
 let q_ssp = integ(i(vkick_ssp))
 let q_ssn = integ(i(vkick_ssn))
 let q_srp = integ(i(vkick_srp))

@@ -47,23 +47,16 @@ XBOOT_TOP top_on sweep gate_top VDD 0 bootstrap
 XBIT 0 ref_on ref_on_n gate_bottom gate_bottom sweep sweep VREFP VREFN bottom_p bottom_n VDD 0 bottom_switch
 Vbottom_p plus bottom_p 0
 Vbottom_n plus bottom_n 0
-XTOP gate_top ref_on 0 VDD VREFN sweep top lsb VREFN VDD 0 top_switch
+XTOP top_on gate_top ref_on 0 VDD VREFN sweep top lsb VREFN VDD 0 top_switch
 Clsb lsb 0 1.8p
 Vtop plus top 0
 
 * GATE LOAD
-* Each bootstrap drives the gates of eleven bottom switches, or of two top switches.
+* The bottom bootstrap drives six gates, one more than the five MSB bottom switches of one
+* side in the ADC, and the top bootstrap drives two top switches.
 XLOAD_BOTTOM01 0 ref_on ref_on_n gate_bottom gate_bottom sweep sweep VREFP VREFN 0 0 VDD 0 bottom_switch
 XLOAD_BOTTOM02 0 ref_on ref_on_n gate_bottom gate_bottom sweep sweep VREFP VREFN 0 0 VDD 0 bottom_switch
-XLOAD_BOTTOM03 0 ref_on ref_on_n gate_bottom gate_bottom sweep sweep VREFP VREFN 0 0 VDD 0 bottom_switch
-XLOAD_BOTTOM04 0 ref_on ref_on_n gate_bottom gate_bottom sweep sweep VREFP VREFN 0 0 VDD 0 bottom_switch
-XLOAD_BOTTOM05 0 ref_on ref_on_n gate_bottom gate_bottom sweep sweep VREFP VREFN 0 0 VDD 0 bottom_switch
-XLOAD_BOTTOM06 0 ref_on ref_on_n gate_bottom gate_bottom sweep sweep VREFP VREFN 0 0 VDD 0 bottom_switch
-XLOAD_BOTTOM07 0 ref_on ref_on_n gate_bottom gate_bottom sweep sweep VREFP VREFN 0 0 VDD 0 bottom_switch
-XLOAD_BOTTOM08 0 ref_on ref_on_n gate_bottom gate_bottom sweep sweep VREFP VREFN 0 0 VDD 0 bottom_switch
-XLOAD_BOTTOM09 0 ref_on ref_on_n gate_bottom gate_bottom sweep sweep VREFP VREFN 0 0 VDD 0 bottom_switch
-XLOAD_BOTTOM10 0 ref_on ref_on_n gate_bottom gate_bottom sweep sweep VREFP VREFN 0 0 VDD 0 bottom_switch
-XLOAD_TOP gate_top ref_on 0 VDD VREFN sweep 0 0 VREFN VDD 0 top_switch
+XLOAD_TOP top_on gate_top ref_on 0 VDD VREFN sweep 0 0 VREFN VDD 0 top_switch
 
 * REFERENCE SWITCHES
 * Both codes, with the bottom plates 10 mV inside the reference they connect to.
@@ -99,19 +92,19 @@ XLOW_BOOT_BOTTOM_N low_bottom_on leak_low_inn low_gate_bottom_n VDD 0 bootstrap
 XLOW_BOOT_TOP_P low_top_on leak_low_inn low_gate_top_p VDD 0 bootstrap
 XLOW_BOOT_TOP_N low_top_on leak_low_inp low_gate_top_n VDD 0 bootstrap
 XLOW_PRESET_INVERTER 0 low_preset_n VDD 0 inverter
-XLOW_TOP_P low_gate_top_p low_ref_on 0 low_preset_n VREFP leak_low_inn low_top_p low_lsb_p VREFN VDD 0 top_switch
-XLOW_TOP_N low_gate_top_n low_ref_on 0 low_preset_n VREFN leak_low_inp low_top_n low_lsb_n VREFN VDD 0 top_switch
+XLOW_TOP_P low_top_on low_gate_top_p low_ref_on 0 low_preset_n VREFP leak_low_inn low_top_p low_lsb_p VREFN VDD 0 top_switch
+XLOW_TOP_N low_top_on low_gate_top_n low_ref_on 0 low_preset_n VREFN leak_low_inp low_top_n low_lsb_n VREFN VDD 0 top_switch
 XLOW_BIT9 0 low_ref_on low_ref_on_n low_gate_bottom_p low_gate_bottom_n leak_low_inp leak_low_inn VREFP VREFN low_bottom_p9 low_bottom_n9 VDD 0 bottom_switch
 XLOW_BIT8 0 low_ref_on low_ref_on_n low_gate_bottom_p low_gate_bottom_n leak_low_inp leak_low_inn VREFP VREFN low_bottom_p8 low_bottom_n8 VDD 0 bottom_switch
-XLOW_BIT7 0 low_ref_on low_ref_on_n low_gate_bottom_p low_gate_bottom_n leak_low_inp leak_low_inn VREFP VREFN low_bottom_p7 low_bottom_n7 VDD 0 bottom_switch
-XLOW_BIT6 0 low_ref_on low_ref_on_n low_gate_bottom_p low_gate_bottom_n leak_low_inp leak_low_inn VREFP VREFN low_bottom_p6 low_bottom_n6 VDD 0 bottom_switch
-XLOW_BIT5 0 low_ref_on low_ref_on_n low_gate_bottom_p low_gate_bottom_n leak_low_inp leak_low_inn VREFP VREFN low_bottom_p5 low_bottom_n5 VDD 0 bottom_switch
-XLOW_BIT4 0 low_ref_on low_ref_on_n low_gate_bottom_p low_gate_bottom_n VREFN VREFN VREFP VREFN low_bottom_p4 low_bottom_n4 VDD 0 bottom_switch
-XLOW_BIT3 0 low_ref_on low_ref_on_n low_gate_bottom_p low_gate_bottom_n VREFN VREFN VREFP VREFN low_bottom_p3 low_bottom_n3 VDD 0 bottom_switch
-XLOW_BIT2 0 low_ref_on low_ref_on_n low_gate_bottom_p low_gate_bottom_n VREFN VREFN VREFP VREFN low_bottom_p2 low_bottom_n2 VDD 0 bottom_switch
-XLOW_BIT1 0 low_ref_on low_ref_on_n low_gate_bottom_p low_gate_bottom_n VREFN VREFN VREFP VREFN low_bottom_p1 low_bottom_n1 VDD 0 bottom_switch
-XLOW_BIT0 0 low_ref_on low_ref_on_n low_gate_bottom_p low_gate_bottom_n VREFN VREFN VREFP VREFN low_bottom_p0 low_bottom_n0 VDD 0 bottom_switch
-XLOW_TERM 0 low_ref_on low_ref_on_n low_gate_bottom_p low_gate_bottom_n VREFN VREFN VREFP VREFN low_term_p low_term_n VDD 0 bottom_switch
+XLOW_BIT7 0 low_ref_on low_ref_on_n low_gate_bottom_p low_gate_bottom_n leak_low_inp leak_low_inn VREFP VREFN low_bottom_p7 low_bottom_n7 VDD 0 bottom_switch scale=0.3
+XLOW_BIT6 0 low_ref_on low_ref_on_n low_gate_bottom_p low_gate_bottom_n leak_low_inp leak_low_inn VREFP VREFN low_bottom_p6 low_bottom_n6 VDD 0 bottom_switch scale=0.3
+XLOW_BIT5 0 low_ref_on low_ref_on_n low_gate_bottom_p low_gate_bottom_n leak_low_inp leak_low_inn VREFP VREFN low_bottom_p5 low_bottom_n5 VDD 0 bottom_switch scale=0.3
+XLOW_BIT4 0 low_ref_on low_ref_on_n low_bottom_on low_bottom_on VREFN VREFN VREFP VREFN low_bottom_p4 low_bottom_n4 VDD 0 bottom_switch
+XLOW_BIT3 0 low_ref_on low_ref_on_n low_bottom_on low_bottom_on VREFN VREFN VREFP VREFN low_bottom_p3 low_bottom_n3 VDD 0 bottom_switch
+XLOW_BIT2 0 low_ref_on low_ref_on_n low_bottom_on low_bottom_on VREFN VREFN VREFP VREFN low_bottom_p2 low_bottom_n2 VDD 0 bottom_switch
+XLOW_BIT1 0 low_ref_on low_ref_on_n low_bottom_on low_bottom_on VREFN VREFN VREFP VREFN low_bottom_p1 low_bottom_n1 VDD 0 bottom_switch
+XLOW_BIT0 0 low_ref_on low_ref_on_n low_bottom_on low_bottom_on VREFN VREFN VREFP VREFN low_bottom_p0 low_bottom_n0 VDD 0 bottom_switch
+XLOW_TERM 0 low_ref_on low_ref_on_n low_bottom_on low_bottom_on VREFN VREFN VREFP VREFN low_term_p low_term_n VDD 0 bottom_switch
 XLOW_ARRAY_P low_top_p low_lsb_p low_bottom_p9 low_bottom_p8 low_bottom_p7 low_bottom_p6 low_bottom_p5 low_bottom_p4 low_bottom_p3 low_bottom_p2 low_bottom_p1 low_bottom_p0 low_term_p VDD 0 cdac_array
 XLOW_ARRAY_N low_top_n low_lsb_n low_bottom_n9 low_bottom_n8 low_bottom_n7 low_bottom_n6 low_bottom_n5 low_bottom_n4 low_bottom_n3 low_bottom_n2 low_bottom_n1 low_bottom_n0 low_term_n VDD 0 cdac_array
 Clow_comparator_p low_top_p 0 90f
@@ -123,19 +116,19 @@ XHIGH_BOOT_BOTTOM_N high_bottom_on leak_high_inn high_gate_bottom_n VDD 0 bootst
 XHIGH_BOOT_TOP_P high_top_on leak_high_inn high_gate_top_p VDD 0 bootstrap
 XHIGH_BOOT_TOP_N high_top_on leak_high_inp high_gate_top_n VDD 0 bootstrap
 XHIGH_PRESET_INVERTER 0 high_preset_n VDD 0 inverter
-XHIGH_TOP_P high_gate_top_p high_ref_on 0 high_preset_n VREFP leak_high_inn high_top_p high_lsb_p VREFN VDD 0 top_switch
-XHIGH_TOP_N high_gate_top_n high_ref_on 0 high_preset_n VREFN leak_high_inp high_top_n high_lsb_n VREFN VDD 0 top_switch
+XHIGH_TOP_P high_top_on high_gate_top_p high_ref_on 0 high_preset_n VREFP leak_high_inn high_top_p high_lsb_p VREFN VDD 0 top_switch
+XHIGH_TOP_N high_top_on high_gate_top_n high_ref_on 0 high_preset_n VREFN leak_high_inp high_top_n high_lsb_n VREFN VDD 0 top_switch
 XHIGH_BIT9 0 high_ref_on high_ref_on_n high_gate_bottom_p high_gate_bottom_n leak_high_inp leak_high_inn VREFP VREFN high_bottom_p9 high_bottom_n9 VDD 0 bottom_switch
 XHIGH_BIT8 0 high_ref_on high_ref_on_n high_gate_bottom_p high_gate_bottom_n leak_high_inp leak_high_inn VREFP VREFN high_bottom_p8 high_bottom_n8 VDD 0 bottom_switch
-XHIGH_BIT7 0 high_ref_on high_ref_on_n high_gate_bottom_p high_gate_bottom_n leak_high_inp leak_high_inn VREFP VREFN high_bottom_p7 high_bottom_n7 VDD 0 bottom_switch
-XHIGH_BIT6 0 high_ref_on high_ref_on_n high_gate_bottom_p high_gate_bottom_n leak_high_inp leak_high_inn VREFP VREFN high_bottom_p6 high_bottom_n6 VDD 0 bottom_switch
-XHIGH_BIT5 0 high_ref_on high_ref_on_n high_gate_bottom_p high_gate_bottom_n leak_high_inp leak_high_inn VREFP VREFN high_bottom_p5 high_bottom_n5 VDD 0 bottom_switch
-XHIGH_BIT4 0 high_ref_on high_ref_on_n high_gate_bottom_p high_gate_bottom_n VREFN VREFN VREFP VREFN high_bottom_p4 high_bottom_n4 VDD 0 bottom_switch
-XHIGH_BIT3 0 high_ref_on high_ref_on_n high_gate_bottom_p high_gate_bottom_n VREFN VREFN VREFP VREFN high_bottom_p3 high_bottom_n3 VDD 0 bottom_switch
-XHIGH_BIT2 0 high_ref_on high_ref_on_n high_gate_bottom_p high_gate_bottom_n VREFN VREFN VREFP VREFN high_bottom_p2 high_bottom_n2 VDD 0 bottom_switch
-XHIGH_BIT1 0 high_ref_on high_ref_on_n high_gate_bottom_p high_gate_bottom_n VREFN VREFN VREFP VREFN high_bottom_p1 high_bottom_n1 VDD 0 bottom_switch
-XHIGH_BIT0 0 high_ref_on high_ref_on_n high_gate_bottom_p high_gate_bottom_n VREFN VREFN VREFP VREFN high_bottom_p0 high_bottom_n0 VDD 0 bottom_switch
-XHIGH_TERM 0 high_ref_on high_ref_on_n high_gate_bottom_p high_gate_bottom_n VREFN VREFN VREFP VREFN high_term_p high_term_n VDD 0 bottom_switch
+XHIGH_BIT7 0 high_ref_on high_ref_on_n high_gate_bottom_p high_gate_bottom_n leak_high_inp leak_high_inn VREFP VREFN high_bottom_p7 high_bottom_n7 VDD 0 bottom_switch scale=0.3
+XHIGH_BIT6 0 high_ref_on high_ref_on_n high_gate_bottom_p high_gate_bottom_n leak_high_inp leak_high_inn VREFP VREFN high_bottom_p6 high_bottom_n6 VDD 0 bottom_switch scale=0.3
+XHIGH_BIT5 0 high_ref_on high_ref_on_n high_gate_bottom_p high_gate_bottom_n leak_high_inp leak_high_inn VREFP VREFN high_bottom_p5 high_bottom_n5 VDD 0 bottom_switch scale=0.3
+XHIGH_BIT4 0 high_ref_on high_ref_on_n high_bottom_on high_bottom_on VREFN VREFN VREFP VREFN high_bottom_p4 high_bottom_n4 VDD 0 bottom_switch
+XHIGH_BIT3 0 high_ref_on high_ref_on_n high_bottom_on high_bottom_on VREFN VREFN VREFP VREFN high_bottom_p3 high_bottom_n3 VDD 0 bottom_switch
+XHIGH_BIT2 0 high_ref_on high_ref_on_n high_bottom_on high_bottom_on VREFN VREFN VREFP VREFN high_bottom_p2 high_bottom_n2 VDD 0 bottom_switch
+XHIGH_BIT1 0 high_ref_on high_ref_on_n high_bottom_on high_bottom_on VREFN VREFN VREFP VREFN high_bottom_p1 high_bottom_n1 VDD 0 bottom_switch
+XHIGH_BIT0 0 high_ref_on high_ref_on_n high_bottom_on high_bottom_on VREFN VREFN VREFP VREFN high_bottom_p0 high_bottom_n0 VDD 0 bottom_switch
+XHIGH_TERM 0 high_ref_on high_ref_on_n high_bottom_on high_bottom_on VREFN VREFN VREFP VREFN high_term_p high_term_n VDD 0 bottom_switch
 XHIGH_ARRAY_P high_top_p high_lsb_p high_bottom_p9 high_bottom_p8 high_bottom_p7 high_bottom_p6 high_bottom_p5 high_bottom_p4 high_bottom_p3 high_bottom_p2 high_bottom_p1 high_bottom_p0 high_term_p VDD 0 cdac_array
 XHIGH_ARRAY_N high_top_n high_lsb_n high_bottom_n9 high_bottom_n8 high_bottom_n7 high_bottom_n6 high_bottom_n5 high_bottom_n4 high_bottom_n3 high_bottom_n2 high_bottom_n1 high_bottom_n0 high_term_n VDD 0 cdac_array
 Chigh_comparator_p high_top_p 0 90f

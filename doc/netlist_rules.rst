@@ -43,3 +43,6 @@ Multiplicity
 No instance of one of our own subcircuits carries ``m=``, because ngspice can
 drop it silently. Devices that must match are repeated as separate instances,
 because copies made with ``m`` share one mismatch draw.
+
+``bottom_switch`` takes a parameter ``scale`` for the widths of its input and
+reference switches, and their junction areas follow it by the rule above.

@@ -15,22 +15,24 @@ XBOOT_TOP_N top_on INP gate_top_n VDD VSS bootstrap
 * stores a negative input on both arrays, as the reference pair in phase A and the sensor pair
 * in phase B present.
 XPRESET_INVERTER PRESET preset_n VDD VSS inverter
-XTOP_P gate_top_p ref_on PRESET preset_n VREFP INN top_p lsb_p VREFN VDD VSS top_switch
-XTOP_N gate_top_n ref_on PRESET preset_n VREFN INP top_n lsb_n VREFN VDD VSS top_switch
+XTOP_P top_on gate_top_p ref_on PRESET preset_n VREFP INN top_p lsb_p VREFN VDD VSS top_switch
+XTOP_N top_on gate_top_n ref_on PRESET preset_n VREFN INP top_n lsb_n VREFN VDD VSS top_switch
 
 * BOTTOM PLATES
 * The LSB bits and the termination track VREFN, so that only the MSB array samples the input.
+* Their input switches take the plain phase, because a boosted gate over VREFN leaks through
+* the oxide and the bootstrap draws that charge from the input.
 XBIT9 D9 ref_on ref_on_n gate_bottom_p gate_bottom_n INP INN VREFP VREFN bottom_p9 bottom_n9 VDD VSS bottom_switch
 XBIT8 D8 ref_on ref_on_n gate_bottom_p gate_bottom_n INP INN VREFP VREFN bottom_p8 bottom_n8 VDD VSS bottom_switch
-XBIT7 D7 ref_on ref_on_n gate_bottom_p gate_bottom_n INP INN VREFP VREFN bottom_p7 bottom_n7 VDD VSS bottom_switch
-XBIT6 D6 ref_on ref_on_n gate_bottom_p gate_bottom_n INP INN VREFP VREFN bottom_p6 bottom_n6 VDD VSS bottom_switch
-XBIT5 D5 ref_on ref_on_n gate_bottom_p gate_bottom_n INP INN VREFP VREFN bottom_p5 bottom_n5 VDD VSS bottom_switch
-XBIT4 D4 ref_on ref_on_n gate_bottom_p gate_bottom_n VREFN VREFN VREFP VREFN bottom_p4 bottom_n4 VDD VSS bottom_switch
-XBIT3 D3 ref_on ref_on_n gate_bottom_p gate_bottom_n VREFN VREFN VREFP VREFN bottom_p3 bottom_n3 VDD VSS bottom_switch
-XBIT2 D2 ref_on ref_on_n gate_bottom_p gate_bottom_n VREFN VREFN VREFP VREFN bottom_p2 bottom_n2 VDD VSS bottom_switch
-XBIT1 D1 ref_on ref_on_n gate_bottom_p gate_bottom_n VREFN VREFN VREFP VREFN bottom_p1 bottom_n1 VDD VSS bottom_switch
-XBIT0 D0 ref_on ref_on_n gate_bottom_p gate_bottom_n VREFN VREFN VREFP VREFN bottom_p0 bottom_n0 VDD VSS bottom_switch
-XTERM VSS ref_on ref_on_n gate_bottom_p gate_bottom_n VREFN VREFN VREFP VREFN term_p term_n VDD VSS bottom_switch
+XBIT7 D7 ref_on ref_on_n gate_bottom_p gate_bottom_n INP INN VREFP VREFN bottom_p7 bottom_n7 VDD VSS bottom_switch scale=0.3
+XBIT6 D6 ref_on ref_on_n gate_bottom_p gate_bottom_n INP INN VREFP VREFN bottom_p6 bottom_n6 VDD VSS bottom_switch scale=0.3
+XBIT5 D5 ref_on ref_on_n gate_bottom_p gate_bottom_n INP INN VREFP VREFN bottom_p5 bottom_n5 VDD VSS bottom_switch scale=0.3
+XBIT4 D4 ref_on ref_on_n bottom_on bottom_on VREFN VREFN VREFP VREFN bottom_p4 bottom_n4 VDD VSS bottom_switch
+XBIT3 D3 ref_on ref_on_n bottom_on bottom_on VREFN VREFN VREFP VREFN bottom_p3 bottom_n3 VDD VSS bottom_switch
+XBIT2 D2 ref_on ref_on_n bottom_on bottom_on VREFN VREFN VREFP VREFN bottom_p2 bottom_n2 VDD VSS bottom_switch
+XBIT1 D1 ref_on ref_on_n bottom_on bottom_on VREFN VREFN VREFP VREFN bottom_p1 bottom_n1 VDD VSS bottom_switch
+XBIT0 D0 ref_on ref_on_n bottom_on bottom_on VREFN VREFN VREFP VREFN bottom_p0 bottom_n0 VDD VSS bottom_switch
+XTERM VSS ref_on ref_on_n bottom_on bottom_on VREFN VREFN VREFP VREFN term_p term_n VDD VSS bottom_switch
 
 * ARRAYS
 XARRAY_P top_p lsb_p bottom_p9 bottom_p8 bottom_p7 bottom_p6 bottom_p5 bottom_p4 bottom_p3 bottom_p2 bottom_p1 bottom_p0 term_p VDD VSS cdac_array

@@ -11,7 +11,7 @@ XDELAY2_N late_n on_delayed VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.0
 XFLOOR1 boost_bottom on_n floor VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; long off phase, small is enough
 XFLOOR2 floor late_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XCEILING VDD GATE boost_top boost_top sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u    ; well on the boosted plate; long and narrow, because the charge it leaks while on comes from the input, and it still precharges in 50 ns
-XBOOST boost_top boost_bottom cap_cmim w=16u l=16u    ; 384 fF, ten times the gate load of ten switches
+XBOOST boost_top boost_bottom cap_cmim w=16u l=16u    ; 384 fF, far above the gate load of the five MSB switches
 
 * BOOST
 XHOLD pass_gate ON boost_bottom VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; starts the pass device

@@ -1,4 +1,4 @@
-.subckt bottom_switch D REF_ON REF_ON_N GATE_P GATE_N INP INN VREFP VREFN BOTTOM_P BOTTOM_N VDD VSS
+.subckt bottom_switch D REF_ON REF_ON_N GATE_P GATE_N INP INN VREFP VREFN BOTTOM_P BOTTOM_N VDD VSS scale=1
 * DECODE
 XHIGH_P1 high_n REF_ON VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; minimum, one gate load each
 XHIGH_P2 high_n D VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -14,14 +14,16 @@ XLOW_INV_P low_n low VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=
 XLOW_INV_N low_n low VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * POSITIVE ARRAY
-XINPUT_P BOTTOM_P GATE_P INP VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; 1.1 kOhm at slow_cold, 1 ns with the largest bit
-XREFP_P BOTTOM_P high_n VREFP VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; 2 kOhm at 0.9 V, slow_cold
-XREFN_P BOTTOM_P low VREFN VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; 3.5 kOhm at 0.3 V, slow_cold
+* The switches are sized for bit 9 (16 units). Bits of at most 4 units take scale=0.3, which
+* settles them as fast and cuts the leakage from the references into a sampled input near 0 V.
+XINPUT_P BOTTOM_P GATE_P INP VSS sg13_lv_nmos w={scale*1u} l=0.13u as={scale*0.34p} ad={scale*0.34p} ps={2*(scale*1u+0.34u)} pd={2*(scale*1u+0.34u)}    ; 1.1 kOhm at slow_cold, 1 ns with the largest bit
+XREFP_P BOTTOM_P high_n VREFP VDD sg13_lv_pmos w={scale*2u} l=0.13u as={scale*0.68p} ad={scale*0.68p} ps={2*(scale*2u+0.34u)} pd={2*(scale*2u+0.34u)}    ; 2 kOhm at 0.9 V, slow_cold
+XREFN_P BOTTOM_P low VREFN VSS sg13_lv_nmos w={scale*1u} l=0.13u as={scale*0.34p} ad={scale*0.34p} ps={2*(scale*1u+0.34u)} pd={2*(scale*1u+0.34u)}    ; 3.5 kOhm at 0.3 V, slow_cold
 
 * NEGATIVE ARRAY
-XINPUT_N BOTTOM_N GATE_N INN VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; as the positive array
-XREFP_N BOTTOM_N low_n VREFP VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XREFN_N BOTTOM_N high VREFN VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XINPUT_N BOTTOM_N GATE_N INN VSS sg13_lv_nmos w={scale*1u} l=0.13u as={scale*0.34p} ad={scale*0.34p} ps={2*(scale*1u+0.34u)} pd={2*(scale*1u+0.34u)}    ; as the positive array
+XREFP_N BOTTOM_N low_n VREFP VDD sg13_lv_pmos w={scale*2u} l=0.13u as={scale*0.68p} ad={scale*0.68p} ps={2*(scale*2u+0.34u)} pd={2*(scale*2u+0.34u)}
+XREFN_N BOTTOM_N high VREFN VSS sg13_lv_nmos w={scale*1u} l=0.13u as={scale*0.34p} ad={scale*0.34p} ps={2*(scale*1u+0.34u)} pd={2*(scale*1u+0.34u)}
 
 * WIRE LOAD
 CW_high_n high_n VSS 3f
