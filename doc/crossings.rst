@@ -333,34 +333,52 @@ sar_timer ran their shortest benches once at the same corners, from
 
 The rows are track_settling (at most 2000 ns), sampling_offset and sampling_common_mode (each
 within 0.5 LSB), the comparator's decision at 1 LSB after 0.15 V of the opposite sign (at most
-20 ns, a bound of this table only) and conversion_strobes (at least 10 within 900 ns).
+20 ns, a bound of this table only) and conversion_strobes (at least 10 within 900 ns). The
+figures below are from the netlists after the ADC's input was added to the leakage row of the
+multiplexer (note "ADC input leakage through the selected pins"). The last column is the
+largest current of a selected pin at 0.65 V and at 0 V, against the 1100 pA of mux_leakage,
+which this configuration does not judge.
 
-===============  ========  ========  ========  ========  ===========
-Corner           Settling  Offset    CM shift  Decision  Strobes
-                 (ns)      (LSB)     (LSB)     (ns)      145k / 128k
-===============  ========  ========  ========  ========  ===========
-tt                    769    -0.045    +0.055      1.20  12 / 14
-slow_cold            1321    -0.019    -0.053      2.51  10 / 11
-fast_hot              617    -0.078    +0.093      0.83  15
-ss_hot_bcs           1277    -0.078    +0.026      2.02  14
-ff_cold_wcs           590    -0.019    +0.116      0.80  11
-ss_cold_bcs          1127    -0.077    -0.050      2.13  14
-ff_hot_wcs            739    -0.020    +0.254      0.88  10
-ff_cold_bcs           501    -0.078    +0.105      0.74  16
-ss_hot_wcs           1627    -0.019    +0.040      2.36  10 / 11
-fs_cold_low           861    -0.077    -0.046      1.53  16
-fs_cold_high          518    -0.078    +0.051      0.88  17 / 19
-fs_hot_low           1219    -0.019    +0.040      1.83  11
-fs_hot_high           760    -0.019    +0.037      1.04  11
-sf_cold_low          1025    -0.077    +0.058      1.61  14
-sf_cold_high          562    -0.077    +0.061      0.90  15
-sf_hot_low           1357    -0.021    -0.430      1.87  9 / 10
-sf_hot_high           804    -0.019    +0.091      1.06  10
-===============  ========  ========  ========  ========  ===========
+===============  ========  ========  ========  ========  =======  ==================
+Corner           Settling  Offset    CM shift  Decision  Strobes  Leakage (pA)
+                 (ns)      (LSB)     (LSB)     (ns)               0.65 V / 0 V
+===============  ========  ========  ========  ========  =======  ==================
+tt                    738    -0.046    +0.053      1.24       14       159 / 63
+slow_cold            1239    -0.020    -0.058      2.76       11        88 / 84
+fast_hot              602    -0.080    +0.041      0.85       17      3035 / 10714
+ss_hot_bcs           1195    -0.079    +0.021      2.08       16       135 / 421
+ff_cold_wcs           574    -0.020    +0.127     wrong       12       126 / 55
+ss_cold_bcs          1036    -0.079    -0.056      2.20       16        88 / 83
+ff_hot_wcs            724    -0.022    +0.252      0.92       12      3052 / 10433
+ff_cold_bcs           484    -0.079    +0.115      0.75       18       123 / 65
+ss_hot_wcs           1541    -0.020    +0.033      2.43       11       135 / 567
+fs_cold_low           807    -0.079    -0.052      1.59       18       120 / 94
+fs_cold_high          499    -0.079    +0.046      0.90       19       115 / 61
+fs_hot_low           1171    -0.020    -0.032      1.86       12      1154 / 3606
+fs_hot_high           742    -0.020    +0.070      1.08       13      1138 / 3452
+sf_cold_low           950    -0.079    +0.050      1.66       16        96 / 83
+sf_cold_high          538    -0.079    +0.062      0.92       17        95 / 69
+sf_hot_low           1299    -0.022    -0.304      1.93       10       206 / 2427
+sf_hot_high           784    -0.020    +0.121      1.11       11       242 / 1844
+===============  ========  ========  ========  ========  =======  ==================
 
-The timer gave only nine decisions within 900 ns at sf_hot_low, where the rppd of its delay sits
-at wcs and 105 C with slow NMOS devices. Its resistor is now 128 kOhm in place of 145 kOhm
-(note "Timer at the hot crossings"). The last column gives the strobes with the first and with
-the present resistor, where both were run; a shorter resistor only adds decisions at the other
-corners. Every other row holds at every crossing, with the common-mode shift nearest its
-limit at sf_hot_low (-0.43 LSB).
+Every row holds at every crossing but one. At ff_cold_wcs the comparator bench gives wrong
+decisions at +1 and -1 LSB after the overload. The same bench on the comparator of the
+previous commit, run from a clean copy, fails in the same way, so it does not come from the
+ADC changes, and it is left open here. The earlier version of this table read 0.80 ns there,
+before the comparator's band capacitor became the 3 um cap_cmim (note "Comparator band
+capacitor").
+
+The sampling bench first stopped with "timestep too small" on VREFP at ff_cold_wcs and
+sf_cold_low, 78 ns and 8.4 us into the run, once bits 7 to 5 had narrower switches. Either
+change alone ran, and a run with the same netlist and a 5 ns step limit passed both. The bench
+now limits the step to 5 ns, which moves no figure at tt, slow_cold or fast_hot by more than
+0.001 LSB.
+
+The common-mode shift is nearest its limit at sf_hot_low (-0.30 LSB, against -0.43 LSB before
+the change). The timer gives ten decisions within 900 ns at sf_hot_low with its 128 kOhm
+resistor, and gave nine with the first 145 kOhm (note "Timer at the hot crossings").
+
+The leakage of the selected pins misses 1100 pA at every crossing at 105 C but ss_hot_bcs and
+ss_hot_wcs for the pins at 0 V, and at fast_hot, ff_hot_wcs, fs_hot_low and fs_hot_high also
+for the pins at 0.65 V.

@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases through it by hand and reported the faults below.
-A second reading of the plan and the specification added cases R1 to R4. The
-table keeps each failing case, its severity, what we did, and the run or test
-that covers it now. Figures name the command and corner that made them, and
+A second reading of the plan and the specification added cases R1 to R4, and
+the leakage row of the multiplexer, once it carried the ADC's input, added R5.
+The table keeps each failing case, its severity, what we did, and the run or
+test that covers it now. Figures name the command and corner that made them, and
 all of them come from the schematic.
 
 Findings
@@ -124,6 +125,19 @@ Findings
      - fails the trim on a good part
      - The trim reads only DR and takes DR of 1000 or more as clipped.
      - The unit test of a clipped reading.
+   * - R5
+     - At fast_hot a selected pin at 0 V receives 16.5 nA from the ADC's input
+       while it tracks: the VREFN and preset NMOS at Vgs = 0 into the sampled
+       plates, and the bootstraps. At 0.65 V the bootstraps draw 6.9 nA, 0.31
+       LSB through 26.3 kOhm.
+     - row mux_leakage missed (1100 pA); 0.31 LSB on a high-side sample
+     - LSB switches on plain phases and bits 7 to 5 at 0.3 of the switch
+       width: 10.7 nA at 0 V and 3.0 nA at 0.65 V (0.14 LSB). The rest at
+       0 V is out of reach with sg13_lv devices (note "ADC input leakage
+       through the selected pins"), and flows into the grounded end of the
+       network, 0.01 LSB.
+     - ``switches`` at every corner (``leak_selected_high_pa`` and
+       ``leak_selected_low_pa``); signoff/pending.
 
 Review of the array presets
 ---------------------------

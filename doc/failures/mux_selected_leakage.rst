@@ -23,8 +23,10 @@ Fixes:
 - Two devices in series face the ADC input, and the node between them floats while the pin is
   off. They pass a third of the off leakage of one device into INP or INN.
 
-The bench now reads 951 pA at fast_hot. The largest current is returned by a pin at 0 V
-3 us after its pair turns on, while the ceiling still tops up the capacitor.
+The bench then read 951 pA at fast_hot, with INP and INN unloaded. The largest current is
+returned by a pin at 0 V 3 us after its pair turns on, while the ceiling still tops up the
+capacitor. The bench now carries the ADC's input on both instances, and the row misses (note
+"ADC input leakage through the selected pins").
 
 Budget
 ------

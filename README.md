@@ -64,7 +64,8 @@ specification at each corner, with the source of its figure and the run that mad
 its layout; "model" is the error-and-noise model (doc/model.rst); "logic" is the RTL in
 Icarus or the routed cells (doc/logic.rst, doc/flow.rst, doc/power.rst).
 
-The project's own rows hold budgets of the design (CI, on commit 1bc8669):
+The project's own rows hold budgets of the design (CI, on commit 1bc8669, except the rows
+marked Block):
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -72,13 +73,20 @@ The project's own rows hold budgets of the design (CI, on commit 1bc8669):
 | pair_disturbance, largest residue of a pair at its sample instant | 0.25 LSB | +0.047 | +0.045 | +0.246 |
 | hbridge_on_resistance, low-side switch | 500 Ohm | 261 | 309 | 275 |
 | hbridge_break_before_make, overlap | 0 ns | +0.00 | +0.00 | +0.00 |
-| track_settling, estimate, to 0.1 LSB | 2000 ns | 769 | 1321 | 617 |
-| mux_leakage, selected pin, fast_hot | 1100 pA | 18 | 13 | 951 |
-| sampling_offset, mid-scale | +-0.5 LSB | -0.045 | -0.019 | -0.078 |
-| sampling_common_mode, 0.47 against 0.13 V | +-0.5 LSB | +0.055 | -0.053 | +0.093 |
+| track_settling, estimate, to 0.1 LSB (Block) | 2000 ns | 738 | 1239 | 602 |
+| mux_leakage, selected pin with the ADC's input (Block) | 1100 pA | 159 | 88 | 10714, unmet |
+| sampling_offset, mid-scale (Block) | +-0.5 LSB | -0.046 | -0.020 | -0.080 |
+| sampling_common_mode, 0.47 against 0.13 V (Block) | +-0.5 LSB | +0.053 | -0.058 | +0.041 |
 | conversion_strobes, decisions within 900 ns | at least 10 | 14 | 11 | 17 |
 | comparator_offset, absolute, ten samples at tt | 5 mV | 0.213 to 3.06 | | |
 | comparator_offset_change, 0.55 against 0.65 V, ten samples at tt | 0.5 LSB | 0.00842 to 0.097 | | |
+
+Block: `signoff sim signoff/readout.toml switches sampling comparator sar_timer excitation
+--corner tt,slow_cold,fast_hot` on the schematic, after the ADC's input was added to the leakage
+row and the LSB switches and small bits of the ADC were changed (note "ADC input leakage
+through the selected pins"). The whole-circuit figures in both tables have not been rerun since
+that change. mux_leakage misses at fast_hot
+and is listed in signoff/pending.
 
 The drawn CDAC array (`signoff run signoff/cdac.toml`, extracted): DRC clean, LVS match,
 bit_weights 0.125 / 0.156 / 0.132 LSB and systematic_inl 0.112 / 0.085 / 0.161 LSB at tt /
