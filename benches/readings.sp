@@ -6,8 +6,8 @@ set num_threads=1
 * reltol=1e-4 holds Newton in the latch's regeneration, but it also lowers the charge floor of
 * the truncation error (reltol times chgtol) to 1e-18 C, so chgtol=1e-13 restores the default
 * floor of 1e-17 C. The XSPICE devices lower trtol to 1 for the whole circuit, and xtrtol keeps
-* the default of 7. reference=1 takes the former options for make options.
-if reference_options = 0
+* the default of 7. former=1 takes the former options for make options.
+if former_options = 0
   option chgtol=1e-13
   set xtrtol=7
 end

@@ -6,8 +6,8 @@
 .include ../spice/readout.sp
 .include ../build/cosim/readout_ctrl.sp
 .include network.sp
-.param start_time=1.2u reference=0
-.csparam supply_v={vdd} rs_ohm={rs} rref_ohm={rref} reference_options={reference}
+.param start_time=1.2u former=0
+.csparam supply_v={vdd} rs_ohm={rs} rref_ohm={rref} former_options={former}
 
 * SUPPLY AND REFERENCES
 * The supply ramps up in 0.2 us and the run starts from zero (uic), because

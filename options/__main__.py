@@ -8,7 +8,7 @@ from trim.measurement import SimulationError
 from .comparison import LIMIT_LSB, differences, readings, run_log
 
 CORNERS = ["tt", "slow_cold", "fast_hot"]
-SETTINGS = {"chosen": [], "reference": ["--at", "reference=1"]}
+SETTINGS = {"chosen": [], "reference": ["--at", "former=1"]}
 
 
 def simulate(corner, setting):

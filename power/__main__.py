@@ -32,7 +32,7 @@ SUMS = {"measure": {"energy_nj": ("energy_nj", "logic_energy_nj"),
 # Corners where the measure bench adds the logic, those of the row average_power
 LOGIC_CORNERS = {"tt"}
 # Parameters of the whole-circuit decks that a run may set (signoff sim --at)
-PARAMETERS = ["rs", "rref", "code", "reference"]
+PARAMETERS = ["rs", "rref", "code", "former"]
 
 
 def write_netlist(work, target):
