@@ -12,7 +12,7 @@ if former_options = 0
   set xtrtol=7
 end
 save v(done) v(xdut.en) v(xdut.ready) v(xdut.xadc.top_p) v(xdut.xadc.top_n) i(vdd) i(vpin_refp) i(vpin_refn)
-+ v(ssp) v(ssn) v(srp) v(srn) v(ssp_replica) v(ssn_replica) v(srp_replica) v(srn_replica)
++ v(xdut.inp) v(xdut.inn) v(ssp) v(ssn) v(srp) v(srn) v(fs) v(fr) i(vforce_s) i(vforce_r) v(xdut.phase)
 + v(xdut.track) v(ds0) v(dr0) v(ds1) v(dr1) v(ds2) v(dr2) v(ds3) v(dr3) v(ds4) v(dr4) v(ds5) v(dr5) v(ds6) v(dr6) v(ds7) v(dr7) v(ds8) v(dr8) v(ds9) v(dr9) v(ds10) v(dr10)
 tran 100n 58u uic
 
@@ -79,34 +79,15 @@ echo "cm_ra_v = $&cm_ra_v"
 echo "cm_rb_v = $&cm_rb_v"
 echo "cm_sb_v = $&cm_sb_v"
 
-* SENSE-PIN DISTURBANCE
-* Each pair at its sample instant, the fall of TRACK, against the unloaded replica.
-let sensor_residue = v(ssp) - v(ssn) - v(ssp_replica) + v(ssn_replica)
-let reference_residue = v(srn) - v(srp) - v(srn_replica) + v(srp_replica)
-meas tran t_sa when v(xdut.track)=0.6 fall=1
-meas tran t_ra when v(xdut.track)=0.6 fall=2
-meas tran t_rb when v(xdut.track)=0.6 fall=3
-meas tran t_sb when v(xdut.track)=0.6 fall=4
-meas tran residue_sa find sensor_residue at=$&t_sa
-meas tran residue_ra find reference_residue at=$&t_ra
-meas tran residue_rb find reference_residue at=$&t_rb
-meas tran residue_sb find sensor_residue at=$&t_sb
-let disturbance_sa_mv = 1e3*residue_sa
-let disturbance_ra_mv = 1e3*residue_ra
-let disturbance_rb_mv = 1e3*residue_rb
-let disturbance_sb_mv = 1e3*residue_sb
-echo "disturbance_sa_mv = $&disturbance_sa_mv"
-echo "disturbance_ra_mv = $&disturbance_ra_mv"
-echo "disturbance_rb_mv = $&disturbance_rb_mv"
-echo "disturbance_sb_mv = $&disturbance_sb_mv"
-let lsb = 0.6/1025
-let residues = vector(4)
-let residues[0] = abs(residue_sa)
-let residues[1] = abs(residue_ra)
-let residues[2] = abs(residue_rb)
-let residues[3] = abs(residue_sb)
-let disturbance_lsb = vecmax(residues)/lsb
-echo "disturbance_lsb = $&disturbance_lsb"
+* PAIR DISTURBANCE
+* The measure bench takes the residue of each pair at its sample instant from these waveforms,
+* against a replica of the network that it simulates after the run. A replica inside this
+* circuit changed the solver's steps enough to stop some runs at a change of pair.
+echo "rs_ohm = $&rs_ohm"
+echo "rref_ohm = $&rref_ohm"
+set wr_singlescale
+set wr_vecnames
+wrdata pair_waves.txt v(xdut.track) v(xdut.phase) i(vforce_s) i(vforce_r) v(fs) v(fr) v(xdut.inp) v(xdut.inn) v(ssp) v(ssn) v(srp) v(srn)
 
 * POWER AT 1 KS/S
 meas tran supply_charge integ i(vdd) from=$&t_enable to=$&t_done

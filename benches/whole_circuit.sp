@@ -53,17 +53,9 @@ Rcode0 code0_source code0 1k
 Xdut vdd 0 vrefp_pin vrefn_pin clk rst_n start code4 code3 code2 code1 code0 fs fr ssp ssn srp srn
 + ds10 ds9 ds8 ds7 ds6 ds5 ds4 ds3 ds2 ds1 ds0
 + dr10 dr9 dr8 dr7 dr6 dr5 dr4 dr3 dr2 dr1 dr0 done busy readout
-Vforce_s fs fs_network 0
+Vforce_s fs fs_network 0    ; force currents, which drive the replica of the readings
 Vforce_r fr fr_network 0
 Xnetwork fs_network fr_network ssp ssn srp srn 0 sensor_network rs={rs} rref={rref}
-
-* UNLOADED REPLICA
-* The same network driven by copies of both force currents and loaded by nothing, so that
-* the pins of the replica show what the sense pins would read without the ADC's charge.
-Freplica_s 0 fs_replica Vforce_s 1
-Freplica_r 0 fr_replica Vforce_r 1
-Xreplica fs_replica fr_replica ssp_replica ssn_replica srp_replica srn_replica 0 sensor_network
-+ rs={rs} rref={rref}
 
 * HOST INPUTS
 Cload_done done 0 20f

@@ -11,6 +11,7 @@ from power.activity import ActivityError
 from power.cells import CellError, characterise
 from power.energy import EnergyError, parse_netlist, switching, verilog
 from power.netlist import PORTS, NetlistError, convert, sources_digest, spice_name
+from power.replica import ReplicaError, disturbance, read_waves
 from power.simulation import SimulationError, deck, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -31,6 +32,8 @@ SUMS = {"measure": {"energy_nj": ("energy_nj", "logic_energy_nj"),
         "standby": {"current_na": ("current_na", "logic_idle_na")}}
 # Corners where the measure bench adds the logic, those of the row average_power
 LOGIC_CORNERS = {"tt"}
+# Waveforms that the readings write for the replica of the network
+WAVES = "pair_waves.txt"
 # Parameters of the whole-circuit decks that a run may set (signoff sim --at)
 PARAMETERS = ["rs", "rref", "code", "former"]
 
@@ -150,6 +153,13 @@ def bench(task):
     if missing:
         raise SimulationError(f"no figure {', '.join(missing)} in the simulator output")
 
+    # Residues of the sense pairs against the unloaded network
+    if task == "measure":
+        if "rs_ohm" not in whole or "rref_ohm" not in whole:
+            raise SimulationError("no figure rs_ohm or rref_ohm in the simulator output")
+        waves = read_waves(folder / "whole_circuit" / WAVES)
+        whole.update(disturbance(waves, whole["rs_ohm"], whole["rref_ohm"]))
+
     if task == "measure":
         print(ESTIMATE if with_logic else
               f"power: the logic's share is estimated at {', '.join(sorted(LOGIC_CORNERS))} "
@@ -179,7 +189,7 @@ def main():
         else:
             bench(task)
     except (ReportError, NetlistError, SimulationError, ActivityError, CellError, EnergyError,
-            OSError) as error:
+            ReplicaError, OSError) as error:
         print(f"power: {error}", file=sys.stderr)
         return 1
     return 0

@@ -13,7 +13,9 @@ from power.activity import ActivityError
 from power.cells import CellError
 from power.energy import EnergyError, parse_netlist, switching, verilog
 from power.netlist import NetlistError, convert, parse_spef, sources_digest, spice_name
+from power.replica import ReplicaError
 from power.simulation import SimulationError, deck, failed_measures, figures
+from tests.test_replica import settled_waves, write_waves
 
 CASES = Path(__file__).resolve().parent / "cases"
 ROOT = CASES.parent.parent
@@ -393,9 +395,12 @@ ESTIMATE = {"logic_transitions": 7000, "logic_active_us": 46, "logic_ds": 427, "
 class Bench(unittest.TestCase):
 
     def run_bench(self, task, logic_log="power_measure_logic.log", logic_status=0,
-                  whole_log="power_measure_whole.log", estimate=None, corner="tt"):
+                  whole_log="power_measure_whole.log", estimate=None, corner="tt", waves=True):
         with tempfile.TemporaryDirectory() as folder:
             folder = Path(folder)
+            wave_file = folder / "waves.txt"
+            if waves:
+                write_waves(settled_waves((50e-6, -30e-6, 20e-6, -10e-6)), wave_file)
             (folder / "bin").mkdir()
             (folder / "bin" / "ngspice").symlink_to(CASES / "power_fake_ngspice")
             netlist = folder / "readout_ctrl_cells.sp"
@@ -406,7 +411,8 @@ class Bench(unittest.TestCase):
                                SIGNOFF_CORNER=corner,
                                FAKE_WHOLE_LOG=str(CASES / whole_log),
                                FAKE_LOGIC_LOG=str(CASES / logic_log),
-                               FAKE_LOGIC_STATUS=str(logic_status))
+                               FAKE_LOGIC_STATUS=str(logic_status),
+                               FAKE_WAVES=str(wave_file) if waves else "")
             output = io.StringIO()
             with mock.patch.dict(os.environ, environment), \
                     mock.patch.object(power, "NETLIST", netlist), \
@@ -429,6 +435,8 @@ class Bench(unittest.TestCase):
         self.assertEqual(printed["logic_power_uw"], "0.15")
         self.assertEqual(printed["power_analog_uw"], "2.34")
         self.assertIn("not a transistor-level transient of the whole logic", text)
+        self.assertAlmostEqual(float(printed["disturbance_sa_mv"]), 0.05, delta=1e-4)
+        self.assertAlmostEqual(float(printed["disturbance_lsb"]), 0.0854, delta=1e-3)
 
     def test_other_corner_prints_the_analog_part_alone(self):
         def unused(*_):
@@ -444,6 +452,10 @@ class Bench(unittest.TestCase):
             raise ActivityError("the gate-level run gave DS 426")
         with self.assertRaises(ActivityError):
             self.run_bench("measure", estimate=failing)
+
+    def test_missing_waves_fail(self):
+        with self.assertRaises(ReplicaError):
+            self.run_bench("measure", waves=False)
 
     def test_failed_whole_circuit_fails(self):
         with self.assertRaises(SimulationError):
