@@ -6,6 +6,9 @@ from trim.measurement import COSIM, COSIM_LINK, link_cosim, ngspice
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 FAILED_MEASURE = re.compile(r"^\s*(?:Error: measure\s+(\S+)\s|meas\s+\w+\s+(\S+)\s.*failed)", re.I)
+# A transient that stops early leaves ngspice's exit code at 0, and a measure over the rest
+# of the run can still print a value.
+ABORTED = re.compile(r"timestep too small|simulation\(s\) aborted", re.I)
 
 
 class SimulationError(Exception):
@@ -58,6 +61,8 @@ def run(folder, text, may_fail=()):
     code, log = ngspice(folder, text)
     if code != 0:
         raise SimulationError(f"ngspice exited with {code} in {folder}")
+    if ABORTED.search(log):
+        raise SimulationError(f"the transient stopped before its end in {folder}")
     unexpected = [name for name in failed_measures(log) if name not in may_fail]
     if unexpected:
         raise SimulationError(f"failed measures {', '.join(unexpected)} in {folder}")

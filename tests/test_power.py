@@ -469,6 +469,11 @@ class Bench(unittest.TestCase):
         with self.assertRaises(SimulationError):
             self.run_bench("standby", whole_log="power_standby_whole.log", logic_status=1)
 
+    def test_stopped_idle_run_fails(self):
+        with self.assertRaises(SimulationError):
+            self.run_bench("standby", whole_log="power_standby_whole.log",
+                           logic_log="power_logic_aborted.log")
+
     def test_standby_without_analog_current_fails(self):
         with self.assertRaises(SimulationError):
             self.run_bench("standby")
