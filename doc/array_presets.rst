@@ -54,13 +54,85 @@ being 16 times the top plate's capacitance in units.
 The logic holds both constants as localparams (PRESET_OFFSET and REFERENCE_TARGET).
 
 What it gives
-------------
+-------------
 
-The measure bench prints the residue of each pair at its sample instant against an
-unloaded replica of the bench network, driven by copies of both force currents, and the row
-``pair_disturbance`` holds the largest of the four below 0.25 LSB at every corner; the README
-gives the figures of the last signoff run. The preset before RA is blind to the actual
-reference voltage, so its error grows with the distance of DR from 854, and the untrimmed
-reading at code 16 is the worst case. At fast_hot the residue also carries the leakage of
-the ADC input at 105 C, which the replica does not see (note "Bootstrap leakage into the
-input").
+The row ``pair_disturbance`` holds the largest residue of the four pairs at their sample
+instants (the fall of TRACK) below 0.25 LSB at every corner, 1 LSB being 0.6 V/1025. The
+residue is read where the ADC samples, as INP - INN, against an unloaded copy of the bench
+network mapped as the multiplexer maps it (the sensor pair straight, the reference pair
+inverted). The measure bench simulates that copy after the run from the force pins' currents
+and voltages (note "Replica of the network driven by both force currents"), and prints the
+residues at the sense pins beside those at the ADC input.
+
+With the presets as described above, on one measurement after reset:
+
+==========================  ==========  ==========  ==========  ==========  ===========
+Run                         SA (mV)     RA (mV)     RB (mV)     SB (mV)     Largest
+==========================  ==========  ==========  ==========  ==========  ===========
+tt                          -0.017      +0.061      -0.002      +0.007      0.104 LSB
+slow_cold                   -0.018      -0.247      -0.000      -0.056      0.422 LSB
+fast_hot                    -0.041      +0.519      -0.056      +0.149      0.886 LSB
+fast_hot, 7.7 kOhm, code 9  -0.082      +0.404      -0.054      +0.186      0.690 LSB
+==========================  ==========  ==========  ==========  ==========  ===========
+
+The runs are ``signoff sim signoff/readout.toml measure --corner X`` (Rs = 0.5 Rref, code
+16), and the last adds ``--at rs=7.7k --at code=9``, the trimmed code at fast_hot. DR reads
+832, 711, 987 and 923. The row is met at tt alone, and it stands open in the pending list.
+
+Two effects set these figures:
+
+- The preset before RA is blind to the reference voltage. The charge for the difference
+  between the preset and the true voltage comes through SRP, which sits upstream of Rref.
+  The cables behind it can only be refilled from the excitation, so for some microseconds
+  less current reaches Rref. That recovery has a time constant of about 3 to 4 us, so
+  2 us of tracking leaves about 60% of the kick. RA follows the distance of DR from the
+  preset (-0.25 mV at DR 711, +0.52 mV at DR 987). The SB preset comes from SA and leaves
+  little.
+- At fast_hot the ADC input leaks. With INP near 0 V, as in RA (SRN) and SB (SSP), the
+  NMOS devices that tie the MSB bottom plates and the top plate to VREFN have their source on
+  the input and Vgs = 0, and about 15 nA leaves INP through the multiplexer's 5.6 kOhm. The
+  bootstraps on INN draw about 4 nA from SRP. Together they give about 0.1 to 0.2 mV at RA
+  and SB.
+
+Attempts
+--------
+
+Each attempt was run on the measure bench with the readings above, and none of them is kept
+in the design (note "Pair residues at the ADC input"):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Change
+     - tt
+     - slow_cold
+     - fast_hot
+     - fast_hot, 7.7 kOhm, code 9
+   * - Reference drivers of the MSB bits scaled by weight, input switches of the LSB bits on
+       the plain phase
+     - not run
+     - 0.392
+     - 0.861
+     - stopped at 27.9 us
+   * - Four microseconds of tracking after each change of pair (SA 24, RA 29, RB 43, SB 48)
+     - 0.082
+     - 0.261
+     - 0.657
+     - 0.540
+   * - Five microseconds of tracking after each change of pair (SA 24, RA 30, RB 42, SB 48)
+     - stopped at 51.9 us
+     - 0.211
+     - stopped at 51.7 us
+     - 0.483
+
+Figures are the largest residue in LSB. A run that stopped ended with "timestep too small"
+in a conversion.
+
+With five microseconds and the former solver options (``--at former=1``) fast_hot read
+0.565 LSB. Longer tracking cuts the RA residue as the recovery predicts, and it lowered the
+ratio error at every corner, but it cannot meet fast_hot, where the leakage stays. It also
+changes the routed logic, and the idle run of the routed cells at tt stopped at 1.5 us with
+the netlist of the four-microsecond schedule. A preset from the previous measurement would
+remove the blind kick from every measurement but the first after reset, which is the one the
+measure bench judges.

@@ -151,11 +151,12 @@ network in the same run, which leaves out the excitation's own start-up.
        -0.45 to +0.40 LSB. The preset matches the differential charge, not the charge into
        INN, whose pin (SRP on the link node) is the slow one.
      - minor (0.03% FS trimmed, 0.05% untrimmed)
-     - No fix yet. The transistor runs read 0.01 LSB at slow_cold (DR 732) and tt (DR 852);
-       at fast_hot the RA residue is dominated by leakage (P4). A preset from the previous
-       measurement would help every measurement but the first after reset, which is the one
-       the benches judge.
-     - ``measure`` at every corner (row ``pair_disturbance``).
+     - No fix kept. Against an unloaded network the transistor runs read -0.25 mV at RA at
+       slow_cold (DR 711) and +0.52 mV at fast_hot (DR 987), see P7. Four and five
+       microseconds of tracking after each change of pair were tried (note "Pair residues at
+       the ADC input"). A preset from the previous measurement would help every measurement
+       but the first after reset, which is the one the benches judge.
+     - ``measure`` at every corner (row ``pair_disturbance``, pending).
    * - P2
      - Nothing in the description stops PRESET and tracking from being on together, for
        example when a conversion ends after the clock edge.
@@ -178,8 +179,8 @@ network in the same run, which leaves out the excitation's own start-up.
      - The row measures the ADC's own disturbance against the replica, and the start-up
        is covered by the ratio rows. At fast_hot the transistor runs showed a separate term:
        the bootstraps leaked about 19 nA into the ADC inputs at 105 C, which moved the pins
-       through the network and gave up to 0.34 LSB. With the bootstraps mended the largest
-       residue at fast_hot is about 0.25 LSB, at RA.
+       through the network and gave up to 0.34 LSB. With the bootstraps mended, an input near
+       0 V still sources about 15 nA at fast_hot through the VREFN devices (P8).
      - ``measure`` at fast_hot; the multiplexer's leakage row.
    * - P5
      - Preset time at slow_cold, the multiplexer's output charge, the sign and the 536
@@ -188,3 +189,37 @@ network in the same run, which leaves out the excitation's own start-up.
      - The offset is 534 by the reviewer's estimate; a gap of 7 codes moves the residue by
        at most 0.05 LSB.
      - ``measure`` at every corner.
+   * - P6
+     - The row is read at the sense pins, outside the multiplexer. The ADC's charge and leakage
+       drop across the multiplexer's on-resistance (5.6 kOhm at fast_hot) before they reach
+       the sample, and the row never sees that drop. At fast_hot with Rs = 0.77 Rref and code
+       9 the pins read 0.262 LSB (RA 0.153 mV, SB 0.128 mV), while the measure bench judges
+       only Rs = 0.5 Rref and code 16.
+     - major (the row's own limit is missed where it is not looked at)
+     - The residue is read as INP - INN at the ADC input, against the network's pair mapped as
+       the multiplexer maps it, and the pins' residues are printed beside it. At the ADC
+       input the same circuit read 0.442 LSB at fast_hot and 0.415 LSB at Rs = 0.77 Rref and
+       code 9 against the replica of that time.
+     - ``signoff sim signoff/readout.toml measure --corner fast_hot --at rs=7.7k --at code=9``
+       and ``measure`` at every corner.
+   * - P7
+     - The replica was driven by copies of both force currents. The grounded pin returns less
+       current while the cables recharge from the ADC's kick, and the copy passed that
+       shortfall through the replica's resistors, so the slow recovery of every kick upstream
+       of the element being read cancelled out of the row.
+     - major (the row read 0.045 LSB at slow_cold where the network was 0.42 LSB off)
+     - The replica is simulated after the run, with the excitation's current at the pin that
+       carries it and the real low side's resistance at the other (note "Replica of the
+       network driven by both force currents"). The row now reads 0.104, 0.422 and 0.886 LSB
+       at tt, slow_cold and fast_hot, and 0.690 LSB at Rs = 0.77 Rref and code 9.
+     - ``measure`` at every corner; the replica's unit tests against a linear network with
+       the ADC's charge and leakage at the pins.
+   * - P8
+     - With RA and SB an input near 0 V (SRN, SSP), every NMOS device from VREFN to an
+       input-side plate has its source on the input and Vgs = 0. At fast_hot about 15 nA
+       leaves INP.
+     - major at fast_hot (about 0.15 mV at RA)
+     - No fix kept. Drivers scaled with the bit weight cut the front end's leakage from 10.3
+       to 6.0 nA, but the row moved only from 0.886 to 0.861 LSB and a run stopped (note
+       "Pair residues at the ADC input").
+     - ``measure`` at fast_hot (row ``pair_disturbance``, pending).

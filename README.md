@@ -69,7 +69,7 @@ The project's own rows hold budgets of the design (CI, on commit 1bc8669):
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | start_held_high, measurements with START held high | exactly 1 | 1 | 1 | 1 |
-| pair_disturbance, largest residue of a pair at its sample instant | 0.25 LSB | +0.047 | +0.045 | +0.246 |
+| pair_disturbance, largest residue of a pair at its sample instant, at the ADC input | 0.25 LSB | 0.104 | 0.422, unmet | 0.886, unmet |
 | hbridge_on_resistance, low-side switch | 500 Ohm | 261 | 309 | 275 |
 | hbridge_break_before_make, overlap | 0 ns | +0.00 | +0.00 | +0.00 |
 | track_settling, estimate, to 0.1 LSB | 2000 ns | 769 | 1321 | 617 |
@@ -79,6 +79,11 @@ The project's own rows hold budgets of the design (CI, on commit 1bc8669):
 | conversion_strobes, decisions within 900 ns | at least 10 | 14 | 11 | 17 |
 | comparator_offset, absolute, ten samples at tt | 5 mV | 0.213 to 3.06 | | |
 | comparator_offset_change, 0.55 against 0.65 V, ten samples at tt | 0.5 LSB | 0.00842 to 0.097 | | |
+
+The pair_disturbance figures come from `signoff sim signoff/readout.toml measure --corner X`
+on commit f5d63ee, not from that CI run, which read the pins against a replica that followed
+the ADC's charge. At fast_hot with Rs = 0.77 Rref and the trimmed code 9 (`--at rs=7.7k --at
+code=9`) it reads 0.690 LSB. The row stands open in signoff/pending with three attempts.
 
 The drawn CDAC array (`signoff run signoff/cdac.toml`, extracted): DRC clean, LVS match,
 bit_weights 0.125 / 0.156 / 0.132 LSB and systematic_inl 0.112 / 0.085 / 0.161 LSB at tt /
@@ -182,9 +187,10 @@ landing lies at 75 to 90% of full scale. It uses only DR, which the macro output
 | `flow` | the logic through the kit's OpenROAD flow, timed at the slow and fast corners with a 5% derate (command bench, one run) |
 
 signoff/cdac.toml, of kind analog, judges the drawn array with its own bench `weights`. The
-measure bench also drives an unloaded replica of the bench network with copies of both force
-currents, and prints the residue of each sense pair at its sample instant against it (row
-`pair_disturbance`).
+measure bench also prints the residue of each sense pair at its sample instant, read at the
+ADC input (INP - INN) against an unloaded copy of the bench network (row `pair_disturbance`).
+The readings write the force pins' currents and voltages, and the bench simulates that copy
+after the run, driven by the excitation's current and the real low side's resistance.
 
 Longer runs outside CI, whose results are recorded in doc/:
 

@@ -175,8 +175,10 @@ corners:
   largest first residue of a conversion is about 0.135 V, which the comparator bench covers.
 - The comparator's band capacitor (cap_cmim, 3 um square) lies below the 7 um of the kit
   model's valid range.
-- The preset before RA is a fixed code, so its residue grows as DR moves away from about 854.
-  pair_disturbance reads 0.246 LSB at fast_hot against its 0.25 LSB.
+- The preset before RA is a fixed code, so its residue grows as DR moves away from about 854,
+  and at fast_hot the ADC input leaks about 15 nA while it sits near 0 V. Read at the ADC input
+  against an unloaded network, pair_disturbance is 0.104, 0.422 and 0.886 LSB at tt, slow_cold
+  and fast_hot against its 0.25 LSB (`signoff sim signoff/readout.toml measure --corner X`).
 - The model's preset residues and its fit of the conversion transfer disagree with the
   transistors by up to 0.8 LSB, which moves the model's DS by at most one code.
 - The logic's host timing (10 ns of setup, hold and pulse width) is a margin over the kit's
