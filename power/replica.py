@@ -6,7 +6,7 @@ from model.network import sensor_network
 
 LSB = 0.6 / 1025
 THRESHOLD = 0.6                # logic level of TRACK and PHASE in the waveforms
-MINIMUM_RETURN = 5e-6          # A, a low side that carries the excitation
+MINIMUM_RETURN = 1e-6          # A, a low side that carries the excitation
 MAXIMUM_LOW_SIDE = 5e3         # Ohm
 SAMPLES = ("sa", "ra", "rb", "sb")
 COLUMNS = ("time", "v(xdut.track)", "v(xdut.phase)", "i(vforce_s)", "i(vforce_r)", "v(fs)",
@@ -53,16 +53,27 @@ def matrices(rs, rref):
 
 def low_side(waves, pin, phase_b):
     """Resistance of the hbridge's low side at PIN, from the real pin's voltage and current
-    while it returns the excitation (the median over that phase, in Ohm)."""
+    while it returns the excitation (the median over that phase, in Ohm), or None where it
+    never does, as at FS with an open sensor."""
     inside = (waves["v(xdut.phase)"] > THRESHOLD) == phase_b
     returned = -waves[f"i(vforce_{pin})"]
     carrying = inside & (returned > MINIMUM_RETURN)
     if not np.any(carrying):
-        raise ReplicaError(f"the force pin {pin.upper()} never returns the excitation")
+        return None
     resistance = float(np.median(waves[f"v(f{pin})"][carrying] / returned[carrying]))
     if not 0 < resistance < MAXIMUM_LOW_SIDE:
         raise ReplicaError(f"the low side of {pin.upper()} reads {resistance:g} Ohm")
     return resistance
+
+
+def low_sides(waves):
+    """Resistances of the low sides at FR (phase A) and FS (phase B). The two switches are
+    alike, so a pin that never returns the excitation takes the other's."""
+    resistances = {"r": low_side(waves, "r", False), "s": low_side(waves, "s", True)}
+    if all(value is None for value in resistances.values()):
+        raise ReplicaError("neither force pin returns the excitation")
+    return {pin: resistances["s" if pin == "r" else "r"] if value is None else value
+            for pin, value in resistances.items()}
 
 
 def simulate(waves, rs, rref):
@@ -74,11 +85,12 @@ def simulate(waves, rs, rref):
     own times.
     """
     conductance, capacitance, index = matrices(rs, rref)
+    resistances = low_sides(waves)
     grounded = {}
     for phase_b, pin in ((False, "r"), (True, "s")):
         matrix = conductance.copy()
         node = index["FR" if pin == "r" else "FS"]
-        matrix[node, node] += 1 / low_side(waves, pin, phase_b)
+        matrix[node, node] += 1 / resistances[pin]
         grounded[phase_b] = matrix
 
     time = waves["time"]

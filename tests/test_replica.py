@@ -158,6 +158,21 @@ class Replica(unittest.TestCase):
             figures = disturbance(read_waves(path), 5e3, 10e3)
         self.assertAlmostEqual(figures["disturbance_sa_mv"], 0.05, delta=1e-4)
 
+    def test_open_sensor_takes_the_other_low_side(self):
+        waves = settled_waves((50e-6, 0, 0, 0))
+        phase_b = waves["v(xdut.phase)"] > 0.6
+        waves["i(vforce_s)"][phase_b] = 0
+        figures = disturbance(waves, 5e3, 10e3)
+        self.assertAlmostEqual(figures["disturbance_sa_mv"], 0.05, delta=1e-4)
+
+    def test_no_returned_excitation_fails(self):
+        waves = settled_waves((0, 0, 0, 0))
+        waves["i(vforce_r)"][:] = 0
+        phase_b = waves["v(xdut.phase)"] > 0.6
+        waves["i(vforce_s)"][phase_b] = 0
+        with self.assertRaises(ReplicaError):
+            disturbance(waves, 5e3, 10e3)
+
     def test_missing_sample_fails(self):
         waves = settled_waves((0, 0, 0, 0))
         waves["v(xdut.track)"][waves["time"] > 350e-6] = 1.2
