@@ -401,12 +401,16 @@ routed-view``:
 =========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 Corner     CLK    RST_N  START  CODE0  CODE1  CODE2  CODE3  CODE4  COMP   READY
 =========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
-tt         24.79  5.83   8.03   8.21   5.15   4.62   5.43   6.74   5.86   11.09
-slow_cold  24.31  5.68   7.79   8.06   5.01   4.47   5.28   6.59   5.72   10.85
-fast_hot   25.38  6.01   8.32   8.39   5.34   4.80   5.61   6.92   6.05   11.38
+tt         18.07  7.43   7.35   5.61   7.30   4.60   7.08   4.93   4.73   2.93
+slow_cold  17.59  7.28   7.11   5.46   7.15   4.45   6.93   4.78   4.58   2.85
+fast_hot   18.65  7.61   7.64   5.80   7.48   4.78   7.26   5.11   4.91   3.03
 =========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
-COMP and READY are driven by the comparator, whose bench needs these two loads.
+COMP and READY are driven by the comparator. Its bench loads them with 3 fF and 2.5 fF (plus
+the bit clock's inverter), at or below these, because a lighter load gives a shorter lead, and
+the rows ``comp_load`` and ``ready_load`` hold the routed loads at or above them. The loads
+move by some 1.5 fF from one routing to the next (COMP read 5.9 fF before the delay cells were
+added).
 
 Results
 ~~~~~~~
