@@ -7,14 +7,12 @@ set num_threads=1
 * the truncation error (reltol times chgtol) to 1e-18 C, a few electrons, which takes steps of
 * picoseconds on every node of a few fF. chgtol=1e-13 restores the default floor of 1e-17 C.
 * The XSPICE devices lower trtol to 1 for the whole circuit, and xtrtol keeps the default of
-* 7. A run that stops is repeated by the runner with the next set: chgtol=5e-14, then the
-* former options (solver=2).
+* 7. A run that stops is repeated by the runner with xtrtol alone, then with the former
+* options (solver=2).
 if solver_options = 0
   option chgtol=1e-13
-  set xtrtol=7
 end
-if solver_options = 1
-  option chgtol=5e-14
+if solver_options < 2
   set xtrtol=7
 end
 echo "solver_options = $&solver_options"

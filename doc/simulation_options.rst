@@ -74,11 +74,13 @@ supply ramp at 73 ns. Which seed stops moves with every change of the options, s
 set ran every seed.
 
 The runner (``trim.measurement.ngspice``, which every whole-circuit bench uses) therefore runs
-a ladder. A run that stops with too small a timestep is repeated with ``chgtol=5e-14`` and, if
-that stops too, with the former options (``--at solver=1`` and ``solver=2`` select them by
+a ladder. A run that stops with too small a timestep is repeated with ``xtrtol=7`` alone and,
+if that stops too, with the former options (``--at solver=1`` and ``solver=2`` select them by
 hand). It prints a note for each repeat and keeps the log of each stopped run beside the run,
 and the run prints ``solver_options``, the set that finished. A run that stops with all three
-fails.
+fails. In the first clean-clone CI run with the ladder, ``chgtol=5e-14`` stood in the middle
+and stopped in three of the eight runs that reached it, all of them at slow_cold, so it was
+replaced by ``xtrtol=7`` alone.
 
 ``make options`` runs the measure bench at every corner with the chosen options and with the
 former ones (``--at solver=2``), and prints DS, DR and their difference, which must be 1 LSB at

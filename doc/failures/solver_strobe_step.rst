@@ -38,6 +38,6 @@ With the pacing, looser tolerances still stopped now and then, in the latch's re
 with steps below 0.1 ns. Later, with ``xtrtol=7`` and ``chgtol=1e-13`` (note "Simulation
 options"), two of the zero bench's ten seeds stopped at the first strobe of a conversion,
 where a step of about 250 ps spans the start of the strobe, and a different seed stopped with
-each other set. The whole-circuit runner now repeats a stopped run with ``chgtol=5e-14`` and
+each other set. The whole-circuit runner now repeats a stopped run with ``xtrtol=7`` alone and
 then with the former options (reltol=1e-4, trtol=1), which have run to the end at every corner
 and seed so far.
