@@ -13,7 +13,8 @@ CELL_MODELS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdc
               $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v
 CDAC_GDS = build/gds/cdac_array.gds
 CELL_NETLIST = build/power/readout_ctrl_cells.sp
-FLOW_SOURCES = $(RTL) flow/config.mk flow/readout_ctrl.sdc flow/make_tracks.tcl flow/fastroute.tcl
+FLOW_SOURCES = $(RTL) flow/config.mk flow/readout_ctrl.sdc flow/make_tracks.tcl flow/fastroute.tcl \
+               flow/dont_touch.tcl
 ROUTED_LOADS = build/routed/port_loads.txt
 ROUTED_SOURCES = flow/sdf.tcl benches/cosim/readout_ctrl_cosim.sv benches/cosim/view.py \
                  routed/__main__.py routed/annotation.py routed/loads.py

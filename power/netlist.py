@@ -4,7 +4,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 SUBCIRCUIT = "readout_ctrl_cells"
-SOURCES = ["rtl/readout_ctrl.sv", "flow/config.mk", "flow/readout_ctrl.sdc", "power/netlist.py"]
+SOURCES = ["rtl/readout_ctrl.sv", "flow/config.mk", "flow/readout_ctrl.sdc", "flow/make_tracks.tcl",
+           "flow/fastroute.tcl", "flow/dont_touch.tcl", "power/netlist.py"]
 PORTS = (["clk", "rst_n", "start"] + [f"code[{bit}]" for bit in range(4, -1, -1)]
          + ["comp", "ready", "en", "phase", "sel", "track", "conv", "preset"]
          + [f"dac[{bit}]" for bit in range(9, -1, -1)] + [f"code_q[{bit}]" for bit in range(4, -1, -1)]
@@ -17,10 +18,10 @@ class NetlistError(Exception):
     pass
 
 
-def sources_digest():
-    """Digest of the files that the routed netlist follows from."""
+def sources_digest(names=SOURCES):
+    """Digest of the files NAMES, by default those that the routed netlist follows from."""
     digest = hashlib.sha256()
-    for name in SOURCES:
+    for name in names:
         digest.update((ROOT / name).read_bytes())
     return digest.hexdigest()[:16]
 

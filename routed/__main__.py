@@ -1,4 +1,3 @@
-import hashlib
 import os
 import re
 import subprocess
@@ -21,7 +20,7 @@ CORNERS = {"tt": "sg13g2_stdcell_typ_1p20V_25C",
            "slow_cold": "sg13g2_stdcell_slow_1p08V_125C",
            "fast_hot": "sg13g2_stdcell_fast_1p32V_m40C"}
 SOURCES = ["rtl/readout_ctrl.sv", "flow/config.mk", "flow/readout_ctrl.sdc", "flow/make_tracks.tcl",
-           "flow/fastroute.tcl", "flow/sdf.tcl", "benches/cosim/readout_ctrl_cosim.sv",
+           "flow/fastroute.tcl", "flow/dont_touch.tcl", "flow/sdf.tcl", "benches/cosim/readout_ctrl_cosim.sv",
            "benches/cosim/view.py", "power/netlist.py", "routed/__main__.py",
            "routed/annotation.py", "routed/loads.py"]
 # Ports of the view (CODE0) and of the routed netlist (code[0])
@@ -35,10 +34,7 @@ class RoutedError(Exception):
 
 
 def sources_digest():
-    digest = hashlib.sha256()
-    for name in SOURCES:
-        digest.update((ROOT / name).read_bytes())
-    return digest.hexdigest()[:16]
+    return netlist_digest(SOURCES)
 
 
 def view_files(corner):
