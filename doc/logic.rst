@@ -415,37 +415,39 @@ added).
 Results
 ~~~~~~~
 
-Each routed run is ``signoff sim signoff/readout.toml measure --corner X --out
-build/measure_routed_X``, one at a time. The RTL figures at tt come from the run of the note
-"Logic power", section "Results", and those at slow_cold and fast_hot from the CI run on
-commit 1bc8669 (DR at code 16 in the datasheet's trim table, DS from the ratio error), with
-the CPU time at slow_cold from the README, section "CPU time".
+The routed runs below are ``signoff sim signoff/readout.toml measure --corner X`` on the
+circuits with the ADC input leakage cut (note "ADC input leakage through the selected pins")
+and the solver options of the note "Simulation options". The CPU seconds are those of the
+whole-circuit deck of the tt and slow_cold runs, run again by hand with ``/usr/bin/time`` on a
+quiet machine, and of the fast_hot run as it ran beside other simulations. The RTL figures
+come from the same deck with the RTL of the logic (note "Simulation options").
 
 =========  ======  ========  ========  ===========  =======  ==========  ============
-Corner     Logic   DS        DR        Error, % FS  Time us  Power uW    CPU seconds
+Corner     Logic   DS        DR        Error, % FS  Time us  DAC bits    CPU seconds
+                                                             after READY
 =========  ======  ========  ========  ===========  =======  ==========  ============
-tt         RTL     417       832       +0.120       45.61    3.043       666
-tt         routed  417       832       +0.120       45.62    3.080       777
-slow_cold  RTL     357       711       +0.211       45.76                575
-slow_cold  routed  357       711       +0.211       45.77    1.528 (1)   591
-fast_hot   RTL     496       987       +0.253       45.50
-fast_hot   routed  496       987       +0.253       45.51    4.053 (1)   487
+tt         RTL     417       832       +0.120       45.61                174
+tt         routed  417       832       +0.120       45.61    2.63 ns     280
+slow_cold  RTL     357       711       +0.211       45.76                190
+slow_cold  routed  357       711       +0.211       45.76    3.51 ns     277
+fast_hot   RTL     496       986       +0.304       45.51                174
+fast_hot   routed  496       987       +0.253       45.51    2.13 ns     235
 =========  ======  ========  ========  ===========  =======  ==========  ============
 
-(1) The analog part alone, because the bench adds the logic's share at tt only.
-
-The routed logic reads the same codes as the RTL at every corner, and the time to the last
-code changes by at most 0.01 us. The row pair_disturbance reads 0.062, 0.073 and 0.248 LSB at
-tt, slow_cold and fast_hot, against 0.047, 0.045 and 0.246 with the RTL in the CI run. At tt
-the analog idle power rises from 0.028 to 0.064 uW, because the macro's CLK receiver now
-charges the 24.8 fF of the routed clock input, about 36 nW at 1 MHz. The CPU seconds are the
-user time of the whole run (``/usr/bin/time``), at tt for both threads, with other
-simulations running on the machine beside it.
+The routed logic reads the same codes as the RTL but for one LSB of DR at fast_hot, and the
+time to the last code is the same. The DAC bits reach the ADC 2.1 to 3.5 ns after READY
+(``dac_delay_ns``), through the delay cells, the register, the preset mux and the view's
+drivers, and the next strobe follows them by 71.2 ns at slow_cold and 47.8 ns at fast_hot at
+least (``dac_margin_ns``, over the first conversion), which is what the array has left to
+settle. A run with the routed logic costs about 100 CPU-seconds more than one with the RTL,
+because the DAC bits now switch 2.4 ns after READY, apart from the comparator's reset, and
+the solver takes a second burst of short steps in every decision.
 
 Open items
 ----------
 
 - The setup, hold and pulse widths of the host timing are not yet confirmed on the routed
   block, and the constraints of its START, READY and gated clocks belong to the flow.
-- The logic adds two cycles between START and EN, so the whole-circuit runs end at 58 us,
-  with the idle window of the readings at 52 to 58 us.
+- The logic adds two cycles between START and EN, so the measure bench ends at 58 us, with
+  the idle window of the readings at 52 to 58 us. The other whole-circuit runs end at 52 us,
+  after DS and DR are read.

@@ -82,6 +82,11 @@ fails. In the first clean-clone CI run with the ladder, ``chgtol=5e-14`` stood i
 and stopped in three of the eight runs that reached it, all of them at slow_cold, so it was
 replaced by ``xtrtol=7`` alone.
 
-``make options`` runs the measure bench at every corner with the chosen options and with the
-former ones (``--at solver=2``), and prints DS, DR and their difference, which must be 1 LSB at
-most. It ends with an error where a run gives no reading.
+``make options`` runs the measure bench, with the routed logic, at every corner with the
+chosen options and with the former ones (``--at solver=2``), and prints DS, DR and their
+difference, which must be 1 LSB at most. It ends with an error where a run gives no reading.
+On commit 2234c65 its six runs read the same codes with both sets: DS 417 and DR 832 at tt,
+357 and 711 at slow_cold, 496 and 987 at fast_hot, in 2,847 CPU-seconds and 700 s. The
+target first stopped before its comparison, because a run with parameters lies in a folder
+named after them (tt_solver_2.0); the comparison above was read from those runs once the
+reader took such folders.

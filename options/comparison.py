@@ -17,8 +17,13 @@ def differences(chosen, reference):
 
 
 def run_log(folder, corner):
-    # The measure bench is a command bench, whose figures are in its command log.
-    log = Path(folder) / "spec" / "measure" / corner / "command.log"
+    """The command log of the measure bench at CORNER, in a folder named after the corner and,
+    for a run with parameters, after them too (tt_solver_2.0)."""
+    runs = [path for path in (Path(folder) / "spec" / "measure").glob(f"{corner}*")
+            if path.name == corner or path.name.startswith(f"{corner}_")]
+    if len(runs) != 1:
+        raise SimulationError(f"expected one run of {corner} in {folder}, found {len(runs)}")
+    log = runs[0] / "command.log"
     if not log.is_file():
-        raise SimulationError(f"no run log in {log.parent}")
+        raise SimulationError(f"no run log in {runs[0]}")
     return log.read_text()

@@ -31,6 +31,15 @@ class Readings(unittest.TestCase):
         with self.assertRaises(SimulationError):
             readings((CASES / "ngspice_truncated.log").read_text())
 
+    def test_run_with_parameters(self):
+        with tempfile.TemporaryDirectory() as folder:
+            run = Path(folder) / "spec" / "measure" / "fast_hot_solver_2.0"
+            run.mkdir(parents=True)
+            (run / "command.log").write_text((CASES / "ngspice_good.log").read_text())
+            self.assertEqual(readings(run_log(folder, "fast_hot")), (-211, 870))
+            with self.assertRaises(SimulationError):
+                run_log(folder, "tt")
+
     def test_missing_run_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(SimulationError):

@@ -30,70 +30,66 @@ the quotient. Between measurements every block is off.
 ## Results
 
 The datasheet (doc/datasheet.md) describes the macro for its user. Every row of the
-specification at each corner, with the source of its figure and the run that made it:
+specification at each corner comes from `signoff run signoff/readout.toml` in the clean-clone
+`.ci/run` on commit 2234c65 (SIGNOFF OPEN, with mux_leakage and pair_disturbance out of reach
+in signoff/pending). The measure bench runs the routed logic with the gate delays of its
+corner, and the other whole-circuit benches the RTL.
 
-- CI: `signoff run signoff/readout.toml` in the clean-clone `.ci/run` on commit 1bc8669.
-- Model: `signoff sim signoff/readout.toml model --corner X`.
-- Logic: `signoff sim signoff/readout.toml logic`; flow: `signoff sim signoff/readout.toml flow`.
-- Measure: `signoff sim signoff/readout.toml measure --corner tt`.
-- Routed: `signoff sim signoff/readout.toml measure --corner X --out build/measure_routed_X`, the
-  measure bench with the routed logic and its gate delays at each corner (doc/logic.rst).
-- Standby: `signoff sim signoff/readout.toml standby --corner tt` (at 105 C).
-
-| Row | Limit | tt | slow_cold | fast_hot | Source | Run |
-|---|---|---|---|---|---|---|
-| reference_settling, 10 us after EN | 1% | 0.004 | 0.013 | 0.002 | schematic | CI |
-| reference_startup, after a 100 us supply ramp | 1% | 0.000 | 0.000 | 0.000 | schematic | CI |
-| function_typical, ratio error, Rs = 0.5 Rref, code 16 | +-0.5% FS | +0.120 | | | extracted array, routed logic | Routed |
-| function, the same at every corner | +-0.5% FS | +0.120 | +0.211 | +0.253 | extracted array, routed logic | Routed |
-| measurement_time, enable to last code | 50 us | 45.62 | 45.77 | 45.51 | extracted array, routed logic | Routed |
-| ratio_error_0p1, trimmed code | +-0.5% FS | +0.120 | +0.086 | -0.022 | extracted array | CI |
-| ratio_error_0p5, trimmed code | +-0.5% FS | +0.218 | +0.123 | +0.219 | extracted array | CI |
-| ratio_error_1p0, trimmed code | +-0.5% FS | 0.000 | -0.123 | -0.109 | extracted array | CI |
-| zero_offset, Rs = 0, ten mismatch samples | +-2 LSB | -1 to 0 | | | extracted array | CI |
-| trim_landing, five mismatch samples | 75 to 90% FS | 86.5 to 89.9 | | | extracted array | CI |
-| conversion_noise, estimate from .noise | 1 LSB rms | 0.313 | 0.303 | 0.330 | model | Model |
-| model_agreement, model DS minus transistors | +-2 LSB | +1 | | | model, extracted array | Model |
-| average_power at 1 kS/s, analog 2.12 and logic 0.96 | 4.5 uW | 3.08 | | | extracted array, routed logic; logic's share from transistor-level cell energies and gate-level activity | Routed |
-| logic_bench, failed checks | 0 | 0 of 312066 | | | logic (RTL) | Logic |
-| logic_reset, unknown outputs after reset | 0 | 0 | | | logic (RTL) | Logic |
-| flow_routing, violations | 0 | 0 | | | logic (routed) | Flow |
-| flow_slack, worst of setup and hold at slow and fast | 0 ns or more | +0.117 | | | logic (routed) | Flow |
-| flow_derate, on-chip variation | 5% or more | 5 | | | logic (routed) | Flow |
-| standby_current at 105 C (stretch) | 20 nA | 2452, unmet | | | schematic and routed cells | Standby |
+| Row | Limit | tt | slow_cold | fast_hot | Source |
+|---|---|---|---|---|---|
+| reference_settling, 10 us after EN | 1% | 0.004 | 0.013 | 0.002 | schematic |
+| reference_startup, after a 100 us supply ramp | 1% | 0.000 | 0.000 | 0.000 | schematic |
+| function_typical, ratio error, Rs = 0.5 Rref, code 16 | +-0.5% FS | +0.120 | | | extracted array, routed logic |
+| function, the same at every corner | +-0.5% FS | +0.120 | +0.211 | +0.253 | extracted array, routed logic |
+| measurement_time, enable to last code | 50 us | 45.61 | 45.76 | 45.51 | extracted array, routed logic |
+| ratio_error_0p1, trimmed code | +-0.5% FS | +0.022 | +0.086 | +0.088 | extracted array |
+| ratio_error_0p5, trimmed code | +-0.5% FS | +0.218 | +0.123 | +0.219 | extracted array |
+| ratio_error_1p0, trimmed code | +-0.5% FS | 0.000 | -0.123 | -0.109 | extracted array |
+| zero_offset, Rs = 0, ten mismatch samples | +-2 LSB | 0 to 1 | | | extracted array |
+| trim_landing, five mismatch samples | 75 to 90% FS | 86.5 to 89.9 | | | extracted array |
+| conversion_noise, estimate from .noise | 1 LSB rms | 0.313 | 0.303 | 0.330 | model |
+| model_agreement, model DS minus transistors | +-2 LSB | +1 | | | model, extracted array |
+| average_power at 1 kS/s | 4.5 uW | 3.07 | | | extracted array, routed logic; logic's share from transistor-level cell energies and gate-level activity |
+| logic_bench, failed checks | 0 | 0 | | | logic (RTL) |
+| logic_reset, unknown outputs after reset | 0 | 0 | | | logic (RTL) |
+| flow_routing, violations | 0 | 0 | | | logic (routed) |
+| flow_slack, worst of setup and hold at slow and fast | 0 ns or more | +0.117 | | | logic (routed) |
+| flow_derate, on-chip variation | 5% or more | 5 | | | logic (routed) |
+| standby_current at 105 C (stretch) | 20 nA | 2465, unmet | | | schematic and routed cells |
 
 "Extracted array" is every analog block as its schematic with the CDAC array extracted from
 its layout; "model" is the error-and-noise model (doc/model.rst); "logic" is the RTL in
 Icarus or the routed cells, and "routed logic" the routed netlist with the SDF of its corner
-under d_cosim (doc/logic.rst, doc/flow.rst, doc/power.rst).
+under d_cosim (doc/logic.rst, doc/flow.rst, doc/power.rst). flow_slack is a hold slack of the
+reset synchroniser; setup on COMP, timed against the lead that the comparator gives, has
+0.823 ns at the slow corner and 0.426 ns at the fast one.
 
-The project's own rows hold budgets of the design (CI, on commit 1bc8669, except the rows
-marked Block):
+The project's own rows hold budgets of the design, from the same run:
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | start_held_high, measurements with START held high | exactly 1 | 1 | 1 | 1 |
-| pair_disturbance, largest residue of a pair at its sample instant, at the ADC input | 0.25 LSB | 0.104 | 0.422, unmet | 0.886, unmet |
+| pair_disturbance, largest residue of a pair at its sample instant, at the ADC input | 0.25 LSB | 0.092 | 0.425, unmet | 0.837, unmet |
 | hbridge_on_resistance, low-side switch | 500 Ohm | 261 | 309 | 275 |
 | hbridge_break_before_make, overlap | 0 ns | +0.00 | +0.00 | +0.00 |
-| track_settling, estimate, to 0.1 LSB (Block) | 2000 ns | 738 | 1239 | 602 |
-| mux_leakage, selected pin with the ADC's input (Block) | 1100 pA | 159 | 88 | 10714, unmet |
-| sampling_offset, mid-scale (Block) | +-0.5 LSB | -0.046 | -0.020 | -0.080 |
-| sampling_common_mode, 0.47 against 0.13 V (Block) | +-0.5 LSB | +0.053 | -0.058 | +0.041 |
+| track_settling, estimate, to 0.1 LSB | 2000 ns | 738 | 1239 | 602 |
+| mux_leakage, selected pin with the ADC's input | 1100 pA | 159 | 88 | 10714, unmet |
+| sampling_offset, mid-scale | +-0.5 LSB | -0.046 | -0.020 | -0.080 |
+| sampling_common_mode, 0.47 against 0.13 V | +-0.5 LSB | +0.053 | -0.058 | +0.041 |
+| comp_lead, least lead of COMP over READY | 100 ps or more | 173 | 286 | 125 |
+| comp_lead_max, largest lead | 400 ps | 219 | 368 | 153 |
+| ready_period, shortest time between READY rises | 40 ns or more | 61.5 | 77.0 | 50.5 |
+| ready_high, shortest high time of READY | 0.4 ns or more | 0.85 | 1.40 | 0.56 |
 | conversion_strobes, decisions within 900 ns | at least 10 | 14 | 11 | 17 |
-| comparator_offset, absolute, ten samples at tt | 5 mV | 0.213 to 3.06 | | |
-| comparator_offset_change, 0.55 against 0.65 V, ten samples at tt | 0.5 LSB | 0.00842 to 0.097 | | |
+| comp_load, routed load on COMP (flow) | 3 fF or more | 4.55 | | |
+| ready_load, routed load on READY (flow) | 2.5 fF or more | 2.83 | | |
+| comparator_offset, absolute, ten samples at tt | 5 mV | 0.211 to 3.06 | | |
+| comparator_offset_change, 0.55 against 0.65 V, ten samples at tt | 0.5 LSB | 0.0013 to 0.086 | | |
 
-Block: `signoff sim signoff/readout.toml switches sampling comparator sar_timer excitation
---corner tt,slow_cold,fast_hot` on the schematic, after the ADC's input was added to the leakage
-row and the LSB switches and small bits of the ADC were changed (note "ADC input leakage
-through the selected pins"). The whole-circuit figures in both tables have not been rerun since
-that change. mux_leakage misses at fast_hot
-and is listed in signoff/pending.
-The pair_disturbance figures come from `signoff sim signoff/readout.toml measure --corner X`
-on commit f5d63ee, not from that CI run, which read the pins against a replica that followed
-the ADC's charge. At fast_hot with Rs = 0.77 Rref and the trimmed code 9 (`--at rs=7.7k --at
-code=9`) it reads 0.690 LSB. The row stands open in signoff/pending with three attempts.
+mux_leakage and pair_disturbance stand in signoff/pending, each with three recorded attempts
+(doc/attempts/). At fast_hot with Rs = 0.77 Rref and the trimmed code 9 pair_disturbance reads
+0.669 LSB (`signoff sim signoff/readout.toml measure --corner fast_hot --at rs=7.7k --at
+code=9`, on commit 2234c65).
 
 The drawn CDAC array (`signoff run signoff/cdac.toml`, extracted): DRC clean, LVS match,
 bit_weights 0.125 / 0.156 / 0.132 LSB and systematic_inl 0.112 / 0.085 / 0.161 LSB at tt /
@@ -130,7 +126,7 @@ netlist rules (junction areas, wire loads) are in doc/netlist_rules.rst.
 | `comparator` | static preamplifier, StrongARM latch, holding latch and ready |
 | `sar_timer` | asynchronous bit clock with an RC delay for DAC settling |
 | `inverter` | pin receivers and the drivers of the logic's outputs |
-| `readout_ctrl` | `rtl/readout_ctrl.sv`: sequencer with its own clock gate, START capture and synchronisers, and the asynchronous SAR register; runs under d_cosim with Icarus in the whole-circuit benches and is routed by the kit's OpenROAD flow (doc/logic.rst, doc/flow.rst) |
+| `readout_ctrl` | `rtl/readout_ctrl.sv`: sequencer with its own clock gate, START capture and synchronisers, and the asynchronous SAR register, clocked from READY through two of the kit's delay cells because COMP leads READY by only 113 ps at the least; runs under d_cosim with Icarus in the whole-circuit benches and is routed by the kit's OpenROAD flow (doc/logic.rst, doc/flow.rst) |
 
 ### Measurement sequence
 
@@ -187,7 +183,7 @@ landing lies at 75 to 90% of full scale. It uses only DR, which the macro output
 |---|---|
 | `startup` | reference, idac and hbridge into the bench network, from EN and from a slow supply ramp |
 | `measure` | the whole circuit with the routed logic and its gate delays at the run's corner, the bench network at Rs = 0.5 Rref, CODE = 16, START held high, and at tt the logic's energy of the same measurement from its routed cells (command bench, doc/power.rst) |
-| `zero` | the same at Rs = 0 |
+| `zero` | the same at Rs = 0 with the RTL of the logic, through the runner of the trim (command bench) |
 | `standby` | the whole macro idle, with the routed logic as the kit's cells at transistor level beside it (command bench, doc/power.rst) |
 | `ratio` | the trim search, then Rs = 0.1, 0.5 and 1.0 Rref (command bench) |
 | `trim` | the trim search alone, on mismatch samples (command bench) |
@@ -206,8 +202,8 @@ Longer runs outside CI, whose results are recorded in doc/:
 
 | Target | What it runs | Recorded in |
 |---|---|---|
-| `make crossings` | each block's shortest bench at 17 crossings of process, supply, temperature and passives | doc/crossings.rst |
-| `make options` | the measure bench at every corner with the chosen solver options and with reltol=3e-4 | doc/simulation_options.rst |
+| `make crossings` | each block's shortest bench at 17 crossings of process, supply, temperature and passives, with the lead of COMP and the pace of READY | doc/crossings.rst |
+| `make options` | the measure bench at every corner with the chosen solver options and with the former ones (`--at solver=2`) | doc/simulation_options.rst |
 | `make trim-fast-hot` | the trim at fast_hot on five mismatch samples | doc/trim.rst |
 | `make model-records` | the model's linearity, ratio over Rs, averaging and mismatch records, and their plots | doc/model.rst |
 | `make plots` | the waveforms of the datasheet (needs matplotlib) | doc/datasheet.md |
@@ -228,25 +224,26 @@ routed netlist instead, with the SDF and the pin loads of its corner, built by `
 
 ### CPU time
 
-The unit of cost is one whole-circuit measurement. Run as
-`/usr/bin/time signoff sim signoff/readout.toml measure --corner X`, two at a time on the
-otherwise idle 8-core machine, one took 533 CPU-seconds at tt and 575 at slow_cold. Both
-miss the targets of 210 and 300 CPU-seconds (pending row cpu_budget): the solver needs
-reltol=1e-4, trtol=1 and 0.5 ns steps through every conversion to finish on every corner and
-mismatch sample (doc/simulation_options.rst, doc/failures/solver_strobe_step.rst).
+The unit of cost is one whole-circuit measurement. The measure bench's whole-circuit deck,
+run again by hand with `/usr/bin/time` on the quiet 8-core machine (commit 7177242, the
+circuits and options of 2234c65), took 280 CPU-seconds at tt and 277 at slow_cold with the
+routed logic. The same deck with the RTL of the logic, which the zero, trim, ratio and model
+benches run, took 174 CPU-seconds at tt beside other simulations. The former options took
+545. The target of 200 CPU-seconds at tt is met with the RTL and missed with the routed logic,
+whose DAC bits switch 2.4 ns after READY and add a second burst of steps to every decision
+(doc/simulation_options.rst, doc/logic.rst). At tt the measure bench also estimates the
+logic's energy beside the whole-circuit run, which brings `signoff sim` to about 460
+CPU-seconds.
 
-At tt, where average_power is judged, the measure bench also estimates the logic's energy
-from its routed cells beside the whole-circuit run, which adds about 280 CPU-seconds (666 in
-all). At slow_cold the logic's idle run took more than 15 CPU-minutes, so the other corners
-print the analog part alone. The benches
-added beside it cost, in CPU-seconds of one `signoff sim` run: model 731 at tt (all but about
-50 of it the whole-circuit measurement of the agreement row) and about 60 at slow_cold and
-fast_hot, flow 284, standby with the routed logic 318, logic 2.
+The whole `.ci/run` on a clean clone of commit 2234c65 with an empty HOME took 35 min 34 s on
+8 cores and 13,024 CPU-seconds (user 12,918 and system 106, `/usr/bin/time -v bash .ci/run`),
+against 68 min and 24,975 CPU-seconds before. Both miss the targets of 30 minutes and 10,000
+CPU-seconds (pending row cpu_budget): 13 of its 41 whole-circuit runs stopped with the fast
+options and were repeated (doc/simulation_options.rst). On a 2-core machine the same work
+would take about 110 minutes.
 
-The whole `.ci/run` on a clean clone with an empty HOME took 3888 s (65 min) on 8 cores, on
-commit 4abcab5, with no other work on the machine: SIGNOFF PASS on signoff/cdac.toml and
-signoff/readout.toml. It misses the target of 60 minutes (and the aim of 30), mostly through
-the cost of one whole-circuit measurement (pending row cpu_budget).
+`make measure` on a fresh clone with an empty HOME, which routes the logic and builds its
+views before the measurement, took 453 s and 659 CPU-seconds (commit 2234c65).
 
 ## Known gaps
 
