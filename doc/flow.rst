@@ -136,36 +136,33 @@ whole-circuit benches, for the routed view of the logic (note "Logic", section "
 Results
 -------
 
-The figures below come from ``signoff sim signoff/readout.toml flow --out build/flow_sim``,
-which ran the flow afresh in build/flow on the RTL with the clock gate and the START and reset
-synchronisers. The run took 232 s of wall time and 284 s of CPU time (user and system,
-``/usr/bin/time``), of which detailed routing took 142 s. Earlier runs of
-``python3 -m flow`` on the same RTL and configuration read the same figures.
+The figures below come from the flow bench of the clean-clone CI run on commit 2234c65
+(``signoff run signoff/readout.toml``), which ran the flow afresh on the RTL with the SAR
+register's delay cells. The bench took 180 s of wall time and 198 s of CPU time.
 
 =======================================  ==================================================
 Item                                     Result
 =======================================  ==================================================
-die                                      172.8 um x 172.8 um
-cells (no fill)                          720, of them 113 registers and latches
-cell area                                11405 um2, 61% of the core
+cell area                                11456 um2, 61% of the core
 routing violations                       0 (the router's last count)
 antenna violations                       0
 KLayout DRC, rules                       0
 KLayout DRC, density and coverage        15 (printed as ``density_markers``)
 ``violations``                           0
 ``derate_pct``                           5
+``comp_load_ff``, ``ready_load_ff``      4.55 fF and 2.83 fF
 =======================================  ==================================================
 
 ======  ===========  =====================================  ==========  ==============================
 Corner  Setup slack  Worst setup path                       Hold slack  Worst hold path
 ======  ===========  =====================================  ==========  ==============================
-slow    3.404 ns     ``converted`` to ``dac[8]`` (READY)    0.275 ns    ``reset_sync[0]`` to ``[1]``
-fast    4.334 ns     ``converted`` to ``dac[8]`` (READY)    0.117 ns    ``reset_sync[0]`` to ``[1]``
+slow    0.823 ns     COMP to ``sar[2]`` (READY)             0.277 ns    ``reset_sync[0]`` to ``[1]``
+fast    0.426 ns     COMP to the SAR register (READY)       0.117 ns    ``reset_sync[0]`` to ``[1]``
 ======  ===========  =====================================  ==========  ==============================
 
-``worst_slack_ns`` is therefore 0.117 ns. The path from READY through the SAR register to the
-DAC bits is reported in sta_slow.ready_dac.rpt and sta_fast.ready_dac.rpt under the flow's
-reports. Its longest branch starts at the register bit ``converted``, which switches the
-preset mux of every DAC bit, and arrives 1.596 ns after READY at the slow corner and 0.666 ns
-at the fast one, against the 5 ns that the constraints allow. check_setup reports no
-unclocked register and no unconstrained endpoint at either corner.
+``worst_slack_ns`` is therefore 0.117 ns. COMP is timed against its least measured lead, and
+its paths into the SAR register are now the tightest setup paths of the block. The path from
+READY through the delay cells and the SAR register to the DAC bits, reported in
+sta_slow.ready_dac.rpt and sta_fast.ready_dac.rpt, arrives 2.874 ns after READY at the slow
+corner and 1.224 ns at the fast one, against the 5 ns that the constraints allow. check_setup
+reports no unclocked register and no unconstrained endpoint at either corner.

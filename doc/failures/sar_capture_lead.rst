@@ -34,6 +34,6 @@ Fix:
   fs_cold_high (row ``ready_period``). The row ``ready_high`` holds READY's high time at
   0.4 ns or more against the flops' minimum pulse width, which OpenSTA here does not check.
 
-With the delay cells the flow meets setup on COMP with 0.83 ns of slack at the slow corner
-and 0.44 ns at the fast one (``python3 -m flow``). The planted fault ``sar_clock_bypassed``
+With the delay cells the flow meets setup on COMP with 0.823 ns of slack at the slow corner
+and 0.426 ns at the fast one (flow bench of the clean-clone CI run). The planted fault ``sar_clock_bypassed``
 clocks the register from READY again and must fail ``flow_slack``.
