@@ -20,6 +20,7 @@ save v(done) v(xdut.en) v(xdut.ready) v(xdut.xadc.top_p) v(xdut.xadc.top_n) i(vd
 + v(xdut.inp) v(xdut.inn) v(ssp) v(ssn) v(srp) v(srn) v(fs) v(fr) i(vforce_s) i(vforce_r) v(xdut.phase)
 + v(xdut.xadc.clkc) v(xdut.d8) v(xdut.d7) v(xdut.d6) v(xdut.d5) v(xdut.d4) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0)
 + v(xdut.track) v(ds0) v(dr0) v(ds1) v(dr1) v(ds2) v(dr2) v(ds3) v(dr3) v(ds4) v(dr4) v(ds5) v(dr5) v(ds6) v(dr6) v(ds7) v(dr7) v(ds8) v(dr8) v(ds9) v(dr9) v(ds10) v(dr10)
+
 * The run ends after the reading of DS and DR, unless the deck asks for the idle window.
 if idle_readings = 1
   tran 100n 58u uic

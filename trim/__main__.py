@@ -4,9 +4,10 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .measurement import ROOT, SimulationError, figures, local_views, measure, ngspice
+from power.simulation import SimulationError as RunError, deck, run
+
+from .measurement import ROOT, SimulationError, figures, measure
 from .procedure import TrimError, fraction, search
-from power.simulation import failed_measures
 
 ZERO_DECK = ROOT / "benches" / "zero.sp"
 RREF = 10e3
@@ -56,18 +57,10 @@ def ratio(folder, header, netlist, code, trim_reading):
 
 def zero(folder, header, netlist):
     """The sensor difference at Rs = 0 before trim, from benches/zero.sp."""
-    title, body = ZERO_DECK.read_text().split("\n", 1)
-    body = body.replace("$ROOT", str(ROOT))
-    text = f"{title}\n.include {header}\n.include {netlist}\n{body}"
-    code, log = ngspice(folder / "zero", local_views(folder / "zero", text))
-    if code != 0:
-        raise SimulationError(f"ngspice exited with {code} in {folder / 'zero'}")
-    unexpected = [name for name in failed_measures(log) if name != "t_second_enable"]
-    if unexpected:
-        raise SimulationError(f"failed measures {', '.join(unexpected)} in {folder / 'zero'}")
+    log = run(folder / "zero", deck(ZERO_DECK, header, netlist, {}), may_fail=["t_second_enable"])
     values = figures(log, ["ds", "dr", "sensor_difference_lsb", "solver_options"])
-    for name in ("ds", "dr", "sensor_difference_lsb", "solver_options"):
-        print(f"{name} = {int(values[name])}")
+    for name, value in values.items():
+        print(f"{name} = {int(value)}")
 
 
 def main():
@@ -84,7 +77,7 @@ def main():
         code, reading = trimmed(folder, header, netlist)
         if task == "ratio":
             ratio(folder, header, netlist, code, reading)
-    except (TrimError, SimulationError) as failure:
+    except (TrimError, SimulationError, RunError) as failure:
         print(f"trim: {failure}", file=sys.stderr)
         return 1
     return 0
