@@ -136,7 +136,7 @@ whole-circuit benches, for the routed view of the logic (note "Logic", section "
 Results
 -------
 
-The figures below come from the flow bench of the clean-clone CI run on commit 2234c65
+The figures below come from the flow bench of the clean-clone CI run on commit b1ad477
 (``signoff run signoff/readout.toml``), which ran the flow afresh on the RTL with the SAR
 register's delay cells. The bench took 180 s of wall time and 198 s of CPU time.
 

@@ -31,7 +31,7 @@ the quotient. Between measurements every block is off.
 
 The datasheet (doc/datasheet.md) describes the macro for its user. Every row of the
 specification at each corner comes from `signoff run signoff/readout.toml` in the clean-clone
-`.ci/run` on commit 2234c65 (SIGNOFF OPEN, with mux_leakage and pair_disturbance out of reach
+`.ci/run` on commit b1ad477 (SIGNOFF OPEN, with mux_leakage and pair_disturbance out of reach
 in signoff/pending). The measure bench runs the routed logic with the gate delays of its
 corner, and the other whole-circuit benches the RTL.
 
@@ -235,12 +235,13 @@ whose DAC bits switch 2.4 ns after READY and add a second burst of steps to ever
 logic's energy beside the whole-circuit run, which brings `signoff sim` to about 460
 CPU-seconds.
 
-The whole `.ci/run` on a clean clone of commit 2234c65 with an empty HOME took 35 min 34 s on
-8 cores and 13,024 CPU-seconds (user 12,918 and system 106, `/usr/bin/time -v bash .ci/run`),
-against 68 min and 24,975 CPU-seconds before. Both miss the targets of 30 minutes and 10,000
-CPU-seconds (pending row cpu_budget): 13 of its 41 whole-circuit runs stopped with the fast
-options and were repeated (doc/simulation_options.rst). On a 2-core machine the same work
-would take about 110 minutes.
+The whole `.ci/run` on a clean clone of commit b1ad477 with an empty HOME took 31 min 7 s on
+8 cores and 11,648 CPU-seconds (user 11,558 and system 90, `/usr/bin/time -v bash .ci/run`),
+against 68 min and 24,975 CPU-seconds before this change; the run on commit 2234c65, with the
+same figures, took 35 min 34 s and 13,024 CPU-seconds. Both miss the targets of 30 minutes and
+10,000 CPU-seconds (pending row cpu_budget): 13 of the 41 whole-circuit runs stopped with the
+fast options and were repeated (doc/simulation_options.rst). On a 2-core machine the same
+work would take about 100 minutes.
 
 `make measure` on a fresh clone with an empty HOME, which routes the logic and builds its
 views before the measurement, took 453 s and 659 CPU-seconds (commit 2234c65).

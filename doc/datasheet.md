@@ -112,7 +112,7 @@ the CDAC array extracted from its layout, "model" is the error-and-noise model w
 parameters from block simulations at that corner, "logic" is the RTL in Icarus or the
 routed cells, and "routed logic" is the routed netlist with the gate delays of its corner.
 Every figure comes from `signoff run signoff/readout.toml` in the clean-clone `.ci/run` on
-commit 2234c65.
+commit b1ad477.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
