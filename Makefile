@@ -20,7 +20,7 @@ ROUTED_SOURCES = flow/sdf.tcl benches/cosim/readout_ctrl_cosim.sv benches/cosim/
                  routed/__main__.py routed/annotation.py routed/loads.py
 
 .PHONY: all cosim routed-view cdac-layout measure test unit start-cases signoff pending review \
-        switches comparator open-short options crossings trim-fast-hot cdac clean
+        switches comparator open-short options crossings trim-corners excitation-mismatch cdac clean
 
 all: cosim routed-view cdac-layout
 
@@ -97,7 +97,7 @@ pending:
 
 # REVIEW RUNS
 # Longer runs outside CI; their results are recorded in doc/.
-review: switches comparator open-short options crossings trim-fast-hot
+review: switches comparator open-short options crossings trim-corners excitation-mismatch
 
 switches: cosim
 	$(SIGNOFF) sim $(CONFIG) switches --corner slow_cold --out build/review/switches
@@ -123,9 +123,15 @@ crossings: cosim cdac-layout
 	$(SIGNOFF) sim benches/crossings/adc.toml switches sampling comparator sar_timer \
 	    --corner $(CROSSINGS) --out build/crossings/adc
 
-# The trim from its untrimmed, nearly clipped start at fast_hot, on five mismatch samples
-trim-fast-hot: cosim cdac-layout
-	$(SIGNOFF) sim $(CONFIG) trim --corner fast_hot --samples 5 --out build/review/trim_fast_hot
+# The trim on ten mismatch samples at each signoff corner, judged by the row of its own
+# configuration
+trim-corners: cosim cdac-layout
+	$(SIGNOFF) sim benches/trim/corners.toml trim --corner tt,slow_cold,fast_hot --samples 10 \
+	    --out build/review/trim_corners
+
+# The spread of the excitation current from the mismatch of each group of devices
+excitation-mismatch:
+	$(PYTHON) benches/excitation_mismatch.py --corner slow_cold
 
 clean:
 	rm -rf build

@@ -68,7 +68,7 @@ Results
 
 The figures below come from the two commands above on the present netlists. The code 16
 current and the compliance error are from the excitation testbench, and the ratio is taken to
-the tt figure of 24.06 uA. The compliance error is the fall of the code 31 current when FS
+the tt figure of 24.38 uA. The compliance error is the fall of the code 31 current when FS
 moves from 0.1 to 0.62 V. The dead time is the shortest time at any edge of EN or PHASE with
 neither the low-side switch nor the steering of a force pin on. The kick is from the startup
 testbench.
@@ -97,179 +97,179 @@ testbench.
      -
      -
    * - tt
-     - 24.06
+     - 24.38
      - 1.000
-     - 0.0044
+     - 0.0043
      - 0.00000
      - 261
      - 0
      - 6.67
-     - 0.074
-     - 67
+     - 0.059
+     - 212
    * - slow_cold
-     - 20.73
-     - 0.862
-     - 0.0125
-     - 0.00005
+     - 21.09
+     - 0.865
+     - 0.0300
+     - 0.00009
      - 309
      - 0
-     - 8.54
-     - 0.094
-     - 127
+     - 8.60
+     - 0.075
+     - 286
    * - fast_hot
-     - 28.33
-     - 1.177
-     - 0.0024
-     - 0.00000
+     - 28.32
+     - 1.162
+     - 0.0010
+     - 0.00004
      - 276
      - 0
      - 5.79
-     - 0.084
-     - 40
+     - 0.068
+     - 154
    * - ss_hot_bcs
-     - 27.46
-     - 1.141
-     - 0.0014
-     - 0.00007
+     - 26.64
+     - 1.093
+     - 0.0000
+     - 0.00023
      - 380
      - 0
-     - 10.37
-     - 0.156
-     - 100
+     - 10.36
+     - 0.145
+     - 322
    * - ff_cold_wcs
-     - 21.38
-     - 0.889
+     - 21.63
+     - 0.887
      - 0.0050
-     - 0.00000
+     - 0.00005
      - 208
      - 0
      - 4.38
-     - 0.064
-     - 43
+     - 0.047
+     - 133
    * - ss_cold_bcs
-     - 28.57
-     - 1.188
-     - 0.0093
-     - 0.00000
+     - 28.74
+     - 1.179
+     - 0.0146
+     - 0.00010
      - 310
      - 0
      - 7.42
-     - 0.100
-     - 120
+     - 0.079
+     - 284
    * - ff_hot_wcs
-     - 20.93
-     - 0.870
-     - 0.0041
-     - 0.00000
+     - 20.84
+     - 0.855
+     - 0.0132
+     - 0.00005
      - 275
      - 0
-     - 6.67
-     - 0.089
-     - 42
+     - 6.66
+     - 0.073
+     - 151
    * - ff_cold_bcs
-     - 29.54
-     - 1.228
-     - 0.0036
+     - 29.91
+     - 1.227
+     - 0.0051
      - 0.00003
      - 209
      - 0
      - 3.76
-     - 0.061
-     - 41
+     - 0.045
+     - 134
    * - ss_hot_wcs
-     - 20.43
-     - 0.849
-     - 0.0039
+     - 20.59
+     - 0.845
+     - 0.0066
      - 0.00005
      - 379
      - 0
-     - 12.09
-     - 0.125
-     - 106
+     - 12.04
+     - 0.115
+     - 322
    * - fs_cold_low
-     - 28.88
+     - 29.26
      - 1.200
-     - 0.0091
-     - 0.00000
+     - 0.0150
+     - 0.00010
      - 278
      - 0
-     - 5.73
-     - 0.101
-     - 94
+     - 5.80
+     - 0.079
+     - 242
    * - fs_cold_high
-     - 29.27
-     - 1.217
-     - 0.0112
-     - 0.00007
+     - 29.71
+     - 1.219
+     - 0.0146
+     - 0.00000
      - 207
      - 0
-     - 4.27
-     - 0.055
-     - 55
+     - 4.31
+     - 0.042
+     - 162
    * - fs_hot_low
-     - 20.62
-     - 0.857
-     - 0.0038
+     - 20.71
+     - 0.850
+     - 0.0085
      - 0.00005
      - 347
      - 0
-     - 10.07
-     - 0.129
-     - 85
+     - 10.05
+     - 0.117
+     - 276
    * - fs_hot_high
-     - 20.87
-     - 0.867
-     - 0.0049
-     - 0.00000
+     - 20.92
+     - 0.858
+     - 0.0138
+     - 0.00005
      - 273
      - 0
      - 7.34
-     - 0.069
-     - 57
+     - 0.062
+     - 200
    * - sf_cold_low
-     - 29.02
-     - 1.206
-     - 0.0016
-     - 0.00000
+     - 29.50
+     - 1.210
+     - 0.0033
+     - 0.00007
      - 298
      - 0
      - 5.92
-     - 0.105
-     - 82
+     - 0.081
+     - 223
    * - sf_cold_high
-     - 29.45
-     - 1.224
-     - 0.0052
+     - 29.99
+     - 1.230
+     - 0.0056
      - 0.00000
      - 209
      - 0
-     - 4.37
-     - 0.058
-     - 49
+     - 4.38
+     - 0.044
+     - 151
    * - sf_hot_low
-     - 20.55
-     - 0.854
-     - 0.0033
-     - 0.00000
+     - 20.75
+     - 0.851
+     - 0.0070
+     - 0.00010
      - 366
      - 0
-     - 10.18
-     - 0.140
-     - 73
+     - 10.19
+     - 0.117
+     - 244
    * - sf_hot_high
-     - 20.80
-     - 0.865
-     - 0.0045
-     - 0.00000
+     - 20.95
+     - 0.859
+     - 0.0117
+     - 0.00010
      - 275
      - 0
      - 7.50
-     - 0.076
-     - 50
+     - 0.063
+     - 178
 
-The code 16 current spans 20.43 uA (ss_hot_wcs) to 29.54 uA (ff_cold_bcs), 0.849 to 1.228
-times its tt value, which leaves 5% below and 6% above the trim's window. The code law
-error stays below 0.35% at every crossing.
+The code 16 current spans 20.59 uA (ss_hot_wcs) to 29.99 uA (sf_cold_high), 0.845 to 1.230
+times its tt value, which leaves 6% below and 5% above the trim's window. The code law
+error stays below 0.38% at every crossing.
 
 We chose 0.62 V for the compliance test because it covers FS at Rs = 10 kOhm (20.4 kOhm with
 Rref and the leads) for every untrimmed code 16 current above and for every trimmed current,
@@ -284,13 +284,13 @@ commands on the first cut's netlists gave these code 16 currents:
 ==============  ================  ==========
 Corner          First cut (uA)    Now (uA)
 ==============  ================  ==========
-tt              24.61             24.06
-slow_cold       21.32             20.73
-fast_hot        28.18             28.33
-ff_cold_bcs     32.59 (missed)    29.54
-fs_cold_high    32.25 (missed)    29.27
-sf_cold_high    32.58 (missed)    29.45
-ss_hot_wcs      19.77             20.43
+tt              24.61             24.38
+slow_cold       21.32             21.09
+fast_hot        28.18             28.32
+ff_cold_bcs     32.59 (missed)    29.91
+fs_cold_high    32.25 (missed)    29.71
+sf_cold_high    32.58 (missed)    29.99
+ss_hot_wcs      19.77             20.59
 ==============  ================  ==========
 
 The cause and the fix are in the failure note "Excitation beyond the trim's reach at cold
@@ -305,18 +305,21 @@ The start-up capacitor of the reference and the four delay capacitors of the hbr
 - The start-up capacitor is now 7 um square. XMD, which charges it once the core runs, is
   0.3 of the pair's unit and has a series switch that cuts its leakage while off. The kick
   column above is the time from EN to kick_n at 70% of the supply. The startup testbench on
-  the first cut's reference gave 60, 110 and 40 ns at tt, slow_cold and fast_hot, against 67,
-  127 and 40 ns now.
+  the first cut's reference gave 60, 110 and 40 ns at tt, slow_cold and fast_hot, against 212,
+  286 and 154 ns now. The kick lasts longer because the long bottoms of the NMOS mirror, sized
+  for matching, load gate_n.
 - The delay capacitors of the hbridge are now 7.3 um squares, and the weak pair of each slow
-  stage is twice as wide. On the excitation testbench the shortest dead time is 6.67, 8.54,
+  stage is twice as wide. On the excitation testbench the shortest dead time is 6.67, 8.60,
   5.79 and 3.76 ns at tt, slow_cold, fast_hot and ff_cold_bcs. The first cut's hbridge with
   the present reference gave 6.42, 8.80, 5.31 and 3.84 ns on the same testbench.
 
 Not run
 -------
 
-- Mismatch at the crossings. The unit current's mismatch adds to the spread above and uses
-  part of the 5 and 6% left in the trim's window.
+- Mismatch at the crossings. At the signoff corners the code 31 current's mismatch is 1.1 to
+  1.6% (one sigma, ``make excitation-mismatch``), and the trim lands ten samples at each of
+  them (note "Trim on mismatch samples"). At the crossings that mismatch uses part of the 6
+  and 5% left in the trim's window, which no run has checked.
 - The whole circuit at the crossings, and the comparator with the bias current that the
   reference gives at each crossing.
 

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases through it by hand and reported the faults below.
 A second reading of the plan and the specification added cases R1 to R4, and
-the leakage row of the multiplexer, once it carried the ADC's input, added R5.
+the leakage row of the multiplexer, once it carried the ADC's input, added R5,
+and the trim on mismatch samples at slow_cold added R6.
 The table keeps each failing case, its severity, what we did, and the run or
 test that covers it now. Figures name the command and corner that made them, and
 all of them come from the schematic.
@@ -138,6 +139,12 @@ Findings
        network, 0.01 LSB.
      - ``switches`` at every corner (``leak_selected_high_pa`` and
        ``leak_selected_low_pa``); signoff/pending.
+   * - R6
+     - A mismatch sample's trim at slow_cold landed at 72.7% of full scale,
+       because the excitation's mismatch (5.6% sigma) exceeded the code's reach.
+     - row trim_landing missed at slow_cold
+     - Longer NMOS mirror bottoms, a larger idac unit and a shorter rsil, 1.6% sigma.
+     - ``make trim-corners``
 
 Review of the array presets
 ---------------------------

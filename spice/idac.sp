@@ -27,26 +27,26 @@ XMNC4A leg_n4 C4 leg_mid4 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p p
 XMNC4B leg_mid4 EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * INPUT
-XMSI source_in enable_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u    ; enable switch, half the mirror's width as in every leg
-XMMI drain_in gate source_in VDD sg13_lv_pmos w=1.2u l=2u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u    ; four unit fingers of 0.3u by 2u
+XMSI source_in enable_n VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u    ; enable switch, half the mirror's width as in every leg
+XMMI drain_in gate source_in VDD sg13_lv_pmos w=2.4u l=4u ng=4 as=0.636p ad=0.456p ps=5.72u pd=3.92u    ; four unit fingers of 0.6u by 4u, large enough that the input's mismatch stays near 1%
 XMCI gate IIN drain_in VDD sg13_lv_pmos w=0.77u l=0.5u as=0.2618p ad=0.2618p ps=2.22u pd=2.22u    ; current density of the output cascode at code 16
 XRB gate IIN VSS rppd w=0.5u l=560u    ; about 0.3 V, the mirror's saturation margin
 
 * FIXED LEG
-XMSF source_fix enable_n VDD VDD sg13_lv_pmos w=13.2u l=0.13u ng=88 as=2.553p ad=2.508p ps=47.54u pd=46.64u
-XMMF common gate source_fix VDD sg13_lv_pmos w=26.4u l=2u ng=88 as=5.106p ad=5.016p ps=61.04u pd=59.84u    ; 88 units against the 31 of the binary legs, for 0.85 and 0.30 in the law
+XMSF source_fix enable_n VDD VDD sg13_lv_pmos w=26.4u l=0.13u ng=88 as=5.106p ad=5.016p ps=61.04u pd=59.84u
+XMMF common gate source_fix VDD sg13_lv_pmos w=52.8u l=4u ng=88 as=10.212p ad=10.032p ps=88.04u pd=86.24u    ; 88 units against the 31 of the binary legs, for 0.85 and 0.30 in the law
 
 * BINARY LEGS
-XMS0 source0 leg_n0 VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMM0 common gate source0 VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMS1 source1 leg_n1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u
-XMM1 common gate source1 VDD sg13_lv_pmos w=0.6u l=2u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
-XMS2 source2 leg_n2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
-XMM2 common gate source2 VDD sg13_lv_pmos w=1.2u l=2u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u
-XMS3 source3 leg_n3 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=8 as=0.273p ad=0.228p ps=5.14u pd=4.24u
-XMM3 common gate source3 VDD sg13_lv_pmos w=2.4u l=2u ng=8 as=0.546p ad=0.456p ps=6.64u pd=5.44u
-XMS4 source4 leg_n4 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=16 as=0.501p ad=0.456p ps=9.38u pd=8.48u
-XMM4 common gate source4 VDD sg13_lv_pmos w=4.8u l=2u ng=16 as=1.002p ad=0.912p ps=12.08u pd=10.88u
+XMS0 source0 leg_n0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMM0 common gate source0 VDD sg13_lv_pmos w=0.6u l=4u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMS1 source1 leg_n1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
+XMM1 common gate source1 VDD sg13_lv_pmos w=1.2u l=4u ng=2 as=0.408p ad=0.228p ps=3.76u pd=1.96u
+XMS2 source2 leg_n2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u
+XMM2 common gate source2 VDD sg13_lv_pmos w=2.4u l=4u ng=4 as=0.636p ad=0.456p ps=5.72u pd=3.92u
+XMS3 source3 leg_n3 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=8 as=0.546p ad=0.456p ps=6.64u pd=5.44u
+XMM3 common gate source3 VDD sg13_lv_pmos w=4.8u l=4u ng=8 as=1.092p ad=0.912p ps=9.64u pd=7.84u
+XMS4 source4 leg_n4 VDD VDD sg13_lv_pmos w=4.8u l=0.13u ng=16 as=1.002p ad=0.912p ps=12.08u pd=10.88u
+XMM4 common gate source4 VDD sg13_lv_pmos w=9.6u l=4u ng=16 as=2.004p ad=1.824p ps=17.48u pd=15.68u
 
 * STEERING
 XMCS FS cascode_s common VDD sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u    ; wide, so that it needs little headroom at the highest code

@@ -14,7 +14,7 @@ the quotient. Between measurements every block is off.
              |                                FS --[100R]--+--[100R]-- SSP
    +---------+--------+    +-----------+                   |
    | reference        |--->| idac      |--+                Rs
-   | beta multiplier, |    | 24.1 uA   |  |  +---------+   |
+   | beta multiplier, |    | 24.4 uA   |  |  +---------+   |
    | fast start-up    |    | CODE[4:0] |  +->| hbridge |   +--[100R]-- SSN
    +------------------+    +-----------+     +---------+   |
                                                FS   FR     +--[100R]-- link --[100R]--+--[100R]-- SRP
@@ -204,7 +204,8 @@ Longer runs outside CI, whose results are recorded in doc/:
 |---|---|---|
 | `make crossings` | each block's shortest bench at 17 crossings of process, supply, temperature and passives, with the lead of COMP and the pace of READY | doc/crossings.rst |
 | `make options` | the measure bench at every corner with the chosen solver options and with the former ones (`--at solver=2`) | doc/simulation_options.rst |
-| `make trim-fast-hot` | the trim at fast_hot on five mismatch samples | doc/trim.rst |
+| `make trim-corners` | the trim on ten mismatch samples at tt, slow_cold and fast_hot, judged by its own row (benches/trim/corners.toml) | doc/trim.rst |
+| `make excitation-mismatch` | the spread of the excitation current from the mismatch of each group of devices, at slow_cold | doc/failures/excitation_mismatch.rst |
 | `make model-records` | the model's linearity, ratio over Rs, averaging and mismatch records, and their plots | doc/model.rst |
 | `make plots` | the waveforms of the datasheet (needs matplotlib) | doc/datasheet.md |
 | `make logic-synth` | a generic Yosys synthesis that allows no latch but the clock gate's | doc/logic.rst |

@@ -101,8 +101,9 @@ At the corners the trim takes two or three measurements (`signoff run`, on commi
 | slow_cold | 711 | 31 | 79.5% |
 | fast_hot | 987 | 8 | 89.1% |
 
-From a clipped start at fast_hot, five mismatch samples land at 89.06 to 89.55%
-(`make trim-fast-hot`).
+On ten fixed-seed mismatch samples at each of tt, slow_cold and fast_hot every landing lies
+at 78.71 to 89.84% of full scale (`make trim-corners`, on the schematic with the extracted
+array). At slow_cold every sample lands at code 31, the lowest 3.7 points above the floor.
 
 ## Electrical characteristics
 
