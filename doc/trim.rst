@@ -5,8 +5,9 @@ The trim must land every part, so its proof runs on fixed-seed mismatch samples 
 signoff corner, where the excitation's process shift and its mismatch add. ``make
 trim-corners`` runs the trim bench on ten samples at tt, slow_cold and fast_hot (``signoff
 sim benches/trim/corners.toml trim --corner tt,slow_cold,fast_hot --samples 10``), on the
-schematic with the extracted CDAC array and the RTL of the logic. Its configuration judges
-every landing against 75 to 90% of full scale in the row ``trim_landing``.
+schematic with the extracted CDAC array and the RTL of the logic, on commit 84c28d4. Its
+configuration judges every landing against 75 to 90% of full scale in the row
+``trim_landing``.
 
 ==========  =====  ==============  ========================  =====  ========
 Corner      Seed   DR at code 16   Readings (code: DR)       Code   Landing

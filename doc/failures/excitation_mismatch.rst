@@ -6,8 +6,8 @@ shift and its mismatch must both fit in the reach of the code. At slow_cold the 
 netlists put the nominal part only about 5 points above the floor at code 31, and the
 mismatch of the excitation was larger than that.
 
-``make trim-corners`` on the former netlists (ten fixed-seed samples at slow_cold and at
-fast_hot, extracted array, RTL of the logic) showed the fault. Sample 1 at slow_cold read
+``make trim-corners`` on the former netlists (commit 83b59c3, ten fixed-seed samples at
+slow_cold and at fast_hot, extracted array, RTL of the logic) showed the fault. Sample 1 at slow_cold read
 DR 652 at code 16 and 744 at code 31, a landing of 72.7%, and the search failed. The other
 nine samples at slow_cold landed at 76.07 to 82.23%, and the ten at fast_hot at 89.26 to
 89.94%.
@@ -17,7 +17,7 @@ Cause
 
 ``make excitation-mismatch`` simulates one reference and idac at code 31 on 40 seeds, once
 with the kit's mismatch on every device and once for each group of devices with it switched
-off everywhere else (``mm_ok=0``). At slow_cold, on the former netlists:
+off everywhere else (``mm_ok=0``). At slow_cold, on the former netlists (commit 83b59c3):
 
 ==============================  =====================
 Mismatch on                     Code 31 sigma (%)
@@ -53,13 +53,14 @@ Fix
 - The rsil is 108.5u long per segment instead of 110.5u, which centres the corners in the
   reach of the code while the untrimmed fast_hot current stays at 28.3 uA.
 
-With the fix, ``make excitation-mismatch`` gives a code 31 sigma of 1.63% at slow_cold
-(1.36% at tt and 1.11% at fast_hot with ``--corner``). The largest groups left are the PMOS
+With the fix (commit 84c28d4), ``make excitation-mismatch`` gives a code 31 sigma of 1.63%
+at slow_cold (1.36% at tt and 1.11% at fast_hot with ``--corner``). The largest groups left are the PMOS
 pair cascodes (0.89%) and the idac input (0.80%). The code 16 current is 0.865 and 1.162 of
 its tt value at slow_cold and fast_hot, against 0.862 and 1.177 before. The kick of the
 start-up lasts 130 to 330 ns over the crossings instead of 40 to 130 ns, because the long
 bottoms load gate_n, and the reference still settles to 0.03% within 10 us at slow_cold.
 
-``make trim-corners`` with the fix lands every one of ten samples at each of tt, slow_cold
-and fast_hot, at 78.71 to 89.84% of full scale (note "Trim on mismatch samples"). Sample 1
-at slow_cold now reads DR 705 at code 16 and 806 at code 31, a landing of 78.71%.
+``make trim-corners`` with the fix (commit 84c28d4) lands every one of ten samples at each of
+tt, slow_cold and fast_hot, at 78.71 to 89.84% of full scale (note "Trim on mismatch
+samples"). Sample 1 at slow_cold now reads DR 705 at code 16 and 806 at code 31, a landing of
+78.71%.

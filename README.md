@@ -31,31 +31,31 @@ the quotient. Between measurements every block is off.
 
 The datasheet (doc/datasheet.md) describes the macro for its user. Every row of the
 specification at each corner comes from `signoff run signoff/readout.toml` in the clean-clone
-`.ci/run` on commit b1ad477 (SIGNOFF OPEN, with mux_leakage and pair_disturbance out of reach
+`.ci/run` on commit 84c28d4 (SIGNOFF OPEN, with mux_leakage and pair_disturbance out of reach
 in signoff/pending). The measure bench runs the routed logic with the gate delays of its
 corner, and the other whole-circuit benches the RTL.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| reference_settling, 10 us after EN | 1% | 0.004 | 0.013 | 0.002 | schematic |
+| reference_settling, 10 us after EN | 1% | 0.004 | 0.030 | 0.001 | schematic |
 | reference_startup, after a 100 us supply ramp | 1% | 0.000 | 0.000 | 0.000 | schematic |
-| function_typical, ratio error, Rs = 0.5 Rref, code 16 | +-0.5% FS | +0.120 | | | extracted array, routed logic |
-| function, the same at every corner | +-0.5% FS | +0.120 | +0.211 | +0.253 | extracted array, routed logic |
+| function_typical, ratio error, Rs = 0.5 Rref, code 16 | +-0.5% FS | +0.059 | | | extracted array, routed logic |
+| function, the same at every corner | +-0.5% FS | +0.059 | +0.138 | +0.253 | extracted array, routed logic |
 | measurement_time, enable to last code | 50 us | 45.61 | 45.76 | 45.51 | extracted array, routed logic |
-| ratio_error_0p1, trimmed code | +-0.5% FS | +0.022 | +0.086 | +0.088 | extracted array |
-| ratio_error_0p5, trimmed code | +-0.5% FS | +0.218 | +0.123 | +0.219 | extracted array |
-| ratio_error_1p0, trimmed code | +-0.5% FS | 0.000 | -0.123 | -0.109 | extracted array |
-| zero_offset, Rs = 0, ten mismatch samples | +-2 LSB | 0 to 1 | | | extracted array |
-| trim_landing, five mismatch samples | 75 to 90% FS | 86.5 to 89.9 | | | extracted array |
+| ratio_error_0p1, trimmed code | +-0.5% FS | +0.153 | +0.036 | +0.109 | extracted array |
+| ratio_error_0p5, trimmed code | +-0.5% FS | +0.219 | +0.242 | +0.163 | extracted array |
+| ratio_error_1p0, trimmed code | +-0.5% FS | +0.109 | +0.121 | 0.000 | extracted array |
+| zero_offset, Rs = 0, ten mismatch samples | +-2 LSB | -1 to 0 | | | extracted array |
+| trim_landing, five mismatch samples | 75 to 90% FS | 89.4 to 89.7 | | | extracted array |
 | conversion_noise, estimate from .noise | 1 LSB rms | 0.313 | 0.303 | 0.330 | model |
-| model_agreement, model DS minus transistors | +-2 LSB | +1 | | | model, extracted array |
-| average_power at 1 kS/s | 4.5 uW | 3.07 | | | extracted array, routed logic; logic's share from transistor-level cell energies and gate-level activity |
+| model_agreement, model DS minus transistors | +-2 LSB | -1 | | | model, extracted array |
+| average_power at 1 kS/s | 4.5 uW | 3.09 | | | extracted array, routed logic; logic's share from transistor-level cell energies and gate-level activity |
 | logic_bench, failed checks | 0 | 0 | | | logic (RTL) |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic (RTL) |
 | flow_routing, violations | 0 | 0 | | | logic (routed) |
 | flow_slack, worst of setup and hold at slow and fast | 0 ns or more | +0.117 | | | logic (routed) |
 | flow_derate, on-chip variation | 5% or more | 5 | | | logic (routed) |
-| standby_current at 105 C (stretch) | 20 nA | 2465, unmet | | | schematic and routed cells |
+| standby_current at 105 C (stretch) | 20 nA | 2467, unmet | | | schematic and routed cells |
 
 "Extracted array" is every analog block as its schematic with the CDAC array extracted from
 its layout; "model" is the error-and-noise model (doc/model.rst); "logic" is the RTL in
@@ -69,7 +69,7 @@ The project's own rows hold budgets of the design, from the same run:
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | start_held_high, measurements with START held high | exactly 1 | 1 | 1 | 1 |
-| pair_disturbance, largest residue of a pair at its sample instant, at the ADC input | 0.25 LSB | 0.092 | 0.425, unmet | 0.837, unmet |
+| pair_disturbance, largest residue of a pair at its sample instant, at the ADC input | 0.25 LSB | 0.124 | 0.395, unmet | 0.841, unmet |
 | hbridge_on_resistance, low-side switch | 500 Ohm | 261 | 309 | 275 |
 | hbridge_break_before_make, overlap | 0 ns | +0.00 | +0.00 | +0.00 |
 | track_settling, estimate, to 0.1 LSB | 2000 ns | 738 | 1239 | 602 |
@@ -225,24 +225,26 @@ routed netlist instead, with the SDF and the pin loads of its corner, built by `
 
 ### CPU time
 
-The unit of cost is one whole-circuit measurement. The measure bench's whole-circuit deck,
-run again by hand with `/usr/bin/time` on the quiet 8-core machine (commit 7177242, the
-circuits and options of 2234c65), took 280 CPU-seconds at tt and 277 at slow_cold with the
-routed logic. The same deck with the RTL of the logic, which the zero, trim, ratio and model
-benches run, took 174 CPU-seconds at tt beside other simulations. The former options took
+The unit of cost is one whole-circuit measurement. The measure bench's whole-circuit deck of
+the CI run on commit 84c28d4, run again by hand with `/usr/bin/time`, the two corners side by
+side on the otherwise quiet 8-core machine, took 292 CPU-seconds at tt and 316 at slow_cold
+with the routed logic, against 280 and 277 with the former excitation (commit 7177242). The
+same deck with the RTL of the logic, which the zero, trim, ratio and model benches run, took
+174 CPU-seconds at tt beside other simulations (commit 7177242). The former options took
 545. The target of 200 CPU-seconds at tt is met with the RTL and missed with the routed logic,
 whose DAC bits switch 2.4 ns after READY and add a second burst of steps to every decision
 (doc/simulation_options.rst, doc/logic.rst). At tt the measure bench also estimates the
 logic's energy beside the whole-circuit run, which brings `signoff sim` to about 460
 CPU-seconds.
 
-The whole `.ci/run` on a clean clone of commit b1ad477 with an empty HOME took 31 min 7 s on
-8 cores and 11,648 CPU-seconds (user 11,558 and system 90, `/usr/bin/time -v bash .ci/run`),
-against 68 min and 24,975 CPU-seconds before this change; the run on commit 2234c65, with the
-same figures, took 35 min 34 s and 13,024 CPU-seconds. Both miss the targets of 30 minutes and
-10,000 CPU-seconds (pending row cpu_budget): 13 of the 41 whole-circuit runs stopped with the
-fast options and were repeated (doc/simulation_options.rst). On a 2-core machine the same
-work would take about 100 minutes.
+The whole `.ci/run` on a clean clone of commit 84c28d4 with an empty HOME took 34 min 30 s on
+8 cores and 13,214 CPU-seconds (user 13,103 and system 111, `/usr/bin/time -v bash .ci/run`).
+The runs on commits b1ad477 and 2234c65, with the former excitation, took 31 min 7 s with
+11,648 CPU-seconds and 35 min 34 s with 13,024 CPU-seconds. All three miss the targets of
+30 minutes and 10,000 CPU-seconds (pending row cpu_budget). The cost moves from run to run
+with the whole-circuit runs that stop with the fast options and are repeated (6 on 84c28d4,
+13 on b1ad477, doc/simulation_options.rst). On a 2-core machine the same work would take
+about 100 minutes.
 
 `make measure` on a fresh clone with an empty HOME, which routes the logic and builds its
 views before the measurement, took 453 s and 659 CPU-seconds (commit 2234c65).

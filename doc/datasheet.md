@@ -93,13 +93,13 @@ once so that the reference reads 75 to 90% of full scale (DR of 768 to 922), usi
    and step by the measured gain until the reading is at most 90%.
 3. Fail unless the landing lies at 75 to 90% of full scale.
 
-At the corners the trim takes two or three measurements (`signoff run`, on commit 1bc8669):
+At the corners the trim takes two measurements (ratio bench, CI run on commit 84c28d4):
 
 | Corner | DR at code 16 | Trimmed code | Landing |
 |---|---|---|---|
-| tt | 832 | 27 | 89.6% |
-| slow_cold | 711 | 31 | 79.5% |
-| fast_hot | 987 | 8 | 89.1% |
+| tt | 842 | 25 | 89.3% |
+| slow_cold | 724 | 31 | 80.9% |
+| fast_hot | 985 | 9 | 89.9% |
 
 On ten fixed-seed mismatch samples at each of tt, slow_cold and fast_hot every landing lies
 at 78.71 to 89.84% of full scale (`make trim-corners`, on the schematic with the extracted
@@ -113,29 +113,29 @@ the CDAC array extracted from its layout, "model" is the error-and-noise model w
 parameters from block simulations at that corner, "logic" is the RTL in Icarus or the
 routed cells, and "routed logic" is the routed netlist with the gate delays of its corner.
 Every figure comes from `signoff run signoff/readout.toml` in the clean-clone `.ci/run` on
-commit b1ad477.
+commit 84c28d4.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| reference_settling, 10 us after EN | 1% | 0.004 | 0.013 | 0.002 | schematic |
+| reference_settling, 10 us after EN | 1% | 0.004 | 0.030 | 0.001 | schematic |
 | reference_startup, after a 100 us supply ramp | 1% | 0.000 | 0.000 | 0.000 | schematic |
-| function_typical, ratio error, Rs = 0.5 Rref, code 16 | +-0.5% FS | +0.120 | | | extracted array, routed logic |
-| function, the same at every corner | +-0.5% FS | +0.120 | +0.211 | +0.253 | extracted array, routed logic |
+| function_typical, ratio error, Rs = 0.5 Rref, code 16 | +-0.5% FS | +0.059 | | | extracted array, routed logic |
+| function, the same at every corner | +-0.5% FS | +0.059 | +0.138 | +0.253 | extracted array, routed logic |
 | measurement_time, enable to last code | 50 us | 45.61 | 45.76 | 45.51 | extracted array, routed logic |
-| ratio_error_0p1, trimmed code | +-0.5% FS | +0.022 | +0.086 | +0.088 | extracted array |
-| ratio_error_0p5, trimmed code | +-0.5% FS | +0.218 | +0.123 | +0.219 | extracted array |
-| ratio_error_1p0, trimmed code | +-0.5% FS | 0.000 | -0.123 | -0.109 | extracted array |
-| zero_offset, Rs = 0, ten mismatch samples | +-2 LSB | 0 to 1 | | | extracted array |
-| trim_landing, five mismatch samples | 75 to 90% FS | 86.5 to 89.9 | | | extracted array |
+| ratio_error_0p1, trimmed code | +-0.5% FS | +0.153 | +0.036 | +0.109 | extracted array |
+| ratio_error_0p5, trimmed code | +-0.5% FS | +0.219 | +0.242 | +0.163 | extracted array |
+| ratio_error_1p0, trimmed code | +-0.5% FS | +0.109 | +0.121 | 0.000 | extracted array |
+| zero_offset, Rs = 0, ten mismatch samples | +-2 LSB | -1 to 0 | | | extracted array |
+| trim_landing, five mismatch samples | 75 to 90% FS | 89.4 to 89.7 | | | extracted array |
 | conversion_noise, estimate from .noise | 1 LSB rms | 0.313 | 0.303 | 0.330 | model |
-| model_agreement, model DS minus transistors | +-2 LSB | +1 | | | model, extracted array |
-| average_power at 1 kS/s | 4.5 uW | 3.07 | | | extracted array, routed logic; logic's share from transistor-level cell energies and gate-level activity |
+| model_agreement, model DS minus transistors | +-2 LSB | -1 | | | model, extracted array |
+| average_power at 1 kS/s | 4.5 uW | 3.09 | | | extracted array, routed logic; logic's share from transistor-level cell energies and gate-level activity |
 | logic_bench, failed checks | 0 | 0 | | | logic (RTL) |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic (RTL) |
 | flow_routing, violations | 0 | 0 | | | logic (routed) |
 | flow_slack, worst of setup and hold at slow and fast | 0 ns or more | +0.117 | | | logic (routed) |
 | flow_derate, on-chip variation | 5% or more | 5 | | | logic (routed) |
-| standby_current at 105 C (stretch) | 20 nA | 2465, unmet | | | schematic and routed cells |
+| standby_current at 105 C (stretch) | 20 nA | 2467, unmet | | | schematic and routed cells |
 
 The rows at one corner are judged there alone: the typical corner for the main function's
 first proof, the power and the model's agreement, fixed-seed mismatch at tt for the offset and
@@ -158,12 +158,12 @@ corners:
 
 ## What is not met
 
-- The standby current at 105 C is 2465 nA against the stretch row's 20 nA. The routed logic
-  draws 2281 nA of it, nearly all subthreshold leakage of its 7000 transistors, and the analog
-  blocks 170 nA. Neither has a supply switch.
+- The standby current at 105 C is 2467 nA against the stretch row's 20 nA. The routed logic
+  draws 2295 nA of it, nearly all subthreshold leakage of its 7000 transistors, and the analog
+  blocks 172 nA. Neither has a supply switch.
 - The routed logic leaks far more at the hot corners. At fast_hot its idle current read
   11.4 uA, so a measurement at 1 kS/s drew 19.3 uW there (measure bench, fast_hot, in a CI
-  run on commit c65bbf5). average_power is judged at tt alone, where it reads 3.07 uW.
+  run on commit c65bbf5). average_power is judged at tt alone, where it reads 3.09 uW.
 - The logic's switching energy in average_power is an estimate from the transistor-level
   energy of each cell type and the gate-level activity of the routed netlist over one
   measurement. A transient of the whole logic at transistor level stopped with 'timestep too
@@ -174,8 +174,8 @@ corners:
   model's valid range.
 - The preset before RA is a fixed code, so its residue grows as DR moves away from about 854,
   and at fast_hot the ADC input leaks about 15 nA while it sits near 0 V. Read at the ADC input
-  against an unloaded network, pair_disturbance is 0.092, 0.425 and 0.837 LSB at tt, slow_cold
-  and fast_hot against its 0.25 LSB (CI run on commit 2234c65).
+  against an unloaded network, pair_disturbance is 0.124, 0.395 and 0.841 LSB at tt, slow_cold
+  and fast_hot against its 0.25 LSB (CI run on commit 84c28d4).
 - With the ADC's input counted, a selected multiplexer pin carries 10.7 nA at fast_hot
   against the 1.1 nA of mux_leakage, mostly the leakage of the reference switches of the
   sampled bottom plates into a pin near 0 V (note "ADC input leakage through the selected
