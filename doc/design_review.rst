@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases through it by hand and reported the faults below.
 A second reading of the plan and the specification added cases R1 to R4, and
 the leakage row of the multiplexer, once it carried the ADC's input, added R5,
-and the trim on mismatch samples at slow_cold added R6.
+the trim on mismatch samples at slow_cold added R6, and a reading of the
+datasheet's network added R7.
 The table keeps each failing case, its severity, what we did, and the run or
 test that covers it now. Figures name the command and corner that made them, and
 all of them come from the schematic.
@@ -145,6 +146,13 @@ Findings
      - row trim_landing missed at slow_cold
      - Longer NMOS mirror bottoms, a larger idac unit and a shorter rsil, 1.6% sigma.
      - ``make trim-corners``
+   * - R7
+     - The datasheet gave the lead capacitance only as the bench network's, so a
+       user could cable the reference resistor like the sensor, which fails the
+       ratio at Rs = Rref.
+     - documentation
+     - The condition of use is stated under the pin table and in the README.
+     - Datasheet, section "Pins"
 
 Review of the array presets
 ---------------------------

@@ -27,6 +27,11 @@ the quotient. Between measurements every block is off.
    CLK RST_N START CODE --------> readout_ctrl (sequencer and SAR register) --> DS, DR, DONE, BUSY
 ```
 
+The sensor is remote, on 100 pF cables. The reference resistor must sit on the board beside
+the macro, with at most 10 pF on each of its four leads, the link to the sensor included. With
+100 pF cables on the reference leads, as on the sensor's, the ratio error at Rs = Rref fails
+the specification's 0.5% FS.
+
 ## Results
 
 The datasheet (doc/datasheet.md) describes the macro for its user. Every row of the

@@ -29,7 +29,10 @@ Every figure in these notes comes from transistor-level ngspice runs named besid
 
 The sensor and the reference are wired in series between FS and FR. The bench network of
 every whole-circuit run has 100 Ohm in each lead, 100 pF on each sensor lead and 10 pF on each
-reference lead.
+reference lead. The reference resistor must sit on the board beside the macro, with at most
+10 pF on each of its four leads (SRP, SRN, FR and the link to the sensor's return). With
+100 pF cables on the reference leads, as on the sensor's, the sense pins have not settled at
+the sample instants and the ratio error at Rs = Rref fails the specification's 0.5% FS.
 
 ## A measurement
 
