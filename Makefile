@@ -131,7 +131,8 @@ trim-corners: cosim cdac-layout
 
 # The spread of the excitation current from the mismatch of each group of devices
 excitation-mismatch:
-	$(PYTHON) benches/excitation_mismatch.py --corner slow_cold
+	$(SIGNOFF) sim benches/trim/corners.toml excitation_mismatch --corner tt,slow_cold,fast_hot \
+	    --out build/review/excitation_mismatch
 
 clean:
 	rm -rf build

@@ -51,4 +51,4 @@ three whole-circuit measurements, and the run took 53 minutes and 19,718 CPU-sec
 8 cores.
 
 The code 31 current has a mismatch of 1.63% (one sigma) at slow_cold, 1.36% at tt and 1.11%
-at fast_hot (``make excitation-mismatch``, with ``--corner`` for the latter two).
+at fast_hot (``make excitation-mismatch``).

@@ -17,8 +17,8 @@ AVERAGING_TRIALS = 2000
 MISMATCH_SEEDS = 100
 SEED = 2024
 OFFSET_COMMONS = (0.55, 0.65)
-MISMATCH_SECTIONS = {"mos_tt": "mos_tt_mismatch", "res_typ": "res_typ_mismatch",
-                     "cap_typ": "cap_typ_mismatch", "hbt_typ": "hbt_typ_mismatch"}
+# The kit's corner sections that have a mismatch twin (the diode corners have none)
+MISMATCH_SECTION = re.compile(r"\b((?:mos|res|cap|hbt)_[a-z]+)$", re.MULTILINE)
 
 
 def worst(values):
@@ -102,14 +102,12 @@ def averaging(folder, header, netlist, temperature):
     return figures
 
 
-def mismatch_header(header_text, seed):
+def mismatch_header(header_text, seed, process="tt"):
     """The corner's header with the kit's mismatch sections and SEED, as signoff writes a sample."""
-    text = header_text
-    for nominal, mismatch in MISMATCH_SECTIONS.items():
-        text = re.sub(rf"\b{nominal}$", mismatch, text, flags=re.M)
+    text = MISMATCH_SECTION.sub(r"\1_mismatch", header_text)
     text, count = re.subn(r"\.option seed=\d+", f".option seed={seed}", text)
-    if count != 1 or "mos_tt_mismatch" not in text:
-        raise ValueError("the header has no seed option or no typical MOS section")
+    if count != 1 or f"mos_{process}_mismatch" not in text:
+        raise ValueError(f"the header has no seed option or no MOS section of process {process}")
     return text
 
 

@@ -352,6 +352,19 @@ class Records(unittest.TestCase):
         with self.assertRaises(ValueError):
             records.mismatch_header(header.replace(".option seed=1 ", ".option "), 17)
 
+    def test_mismatch_header_of_another_process(self):
+        header = (".lib x/cornerMOSlv.lib mos_ss\n.lib x/cornerMOShv.lib mos_ss\n"
+                  ".lib x/cornerRES.lib res_wcs\n.lib x/cornerHBT.lib hbt_wcs\n"
+                  ".lib x/cornerDIO.lib dio_ss\n.option seed=1\n")
+        text = records.mismatch_header(header, 3, "ss")
+        self.assertEqual(text.count("mos_ss_mismatch\n"), 2)
+        self.assertIn("res_wcs_mismatch\n", text)
+        self.assertIn("hbt_wcs_mismatch\n", text)
+        self.assertIn("dio_ss\n", text)
+        self.assertEqual(records.mismatch_header(text, 4, "ss"), records.mismatch_header(header, 4, "ss"))
+        with self.assertRaises(ValueError):
+            records.mismatch_header(header, 3)
+
 
 if __name__ == "__main__":
     unittest.main()

@@ -54,7 +54,7 @@ Fix
   reach of the code while the untrimmed fast_hot current stays at 28.3 uA.
 
 With the fix (commit 84c28d4), ``make excitation-mismatch`` gives a code 31 sigma of 1.63%
-at slow_cold (1.36% at tt and 1.11% at fast_hot with ``--corner``). The largest groups left are the PMOS
+at slow_cold (1.36% at tt and 1.11% at fast_hot). The largest groups left are the PMOS
 pair cascodes (0.89%) and the idac input (0.80%). The code 16 current is 0.865 and 1.162 of
 its tt value at slow_cold and fast_hot, against 0.862 and 1.177 before. The kick of the
 start-up lasts 130 to 330 ns over the crossings instead of 40 to 130 ns, because the long

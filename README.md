@@ -210,7 +210,7 @@ Longer runs outside CI, whose results are recorded in doc/:
 | `make crossings` | each block's shortest bench at 17 crossings of process, supply, temperature and passives, with the lead of COMP and the pace of READY | doc/crossings.rst |
 | `make options` | the measure bench at every corner with the chosen solver options and with the former ones (`--at solver=2`) | doc/simulation_options.rst |
 | `make trim-corners` | the trim on ten mismatch samples at tt, slow_cold and fast_hot, judged by its own row (benches/trim/corners.toml) | doc/trim.rst |
-| `make excitation-mismatch` | the spread of the excitation current from the mismatch of each group of devices, at slow_cold | doc/failures/excitation_mismatch.rst |
+| `make excitation-mismatch` | the spread of the excitation current from the mismatch of each group of devices, at tt, slow_cold and fast_hot (bench `excitation_mismatch` of benches/trim/corners.toml) | doc/failures/excitation_mismatch.rst |
 | `make model-records` | the model's linearity, ratio over Rs, averaging and mismatch records, and their plots | doc/model.rst |
 | `make plots` | the waveforms of the datasheet (needs matplotlib) | doc/datasheet.md |
 | `make logic-synth` | a generic Yosys synthesis that allows no latch but the clock gate's | doc/logic.rst |
